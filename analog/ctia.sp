@@ -1,0 +1,41 @@
+* CTIA
+.subckt ctia VDDA VSS IN VOUT VREF RST NBIAS NCAS PCAS PBIAS
+
+* tail, eight NBIAS units
+XMT1 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT2 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT3 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT4 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT5 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT6 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT7 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT8 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+
+* input pair, output on the IN side
+XM1 x1 IN tail VSS sg13_hv_nmos w=60u l=1u ng=6     ; weak inversion for gm, 4 MHz loop
+XM2 x2 VREF tail VSS sg13_hv_nmos w=60u l=1u ng=6
+
+* NMOS cascodes
+XM3 VOUT NCAS x1 VSS sg13_hv_nmos w=40u l=2u ng=4   ; long L, the NMOS side sets the gain
+XM4 d2 NCAS x2 VSS sg13_hv_nmos w=40u l=2u ng=4
+
+* wide-swing PMOS mirror
+XM5 p1 d2 VDDA VDDA sg13_hv_pmos w=10u l=1u         ; mirror pole above 50 MHz
+XM6 p2 d2 VDDA VDDA sg13_hv_pmos w=10u l=1u
+XM7 VOUT PCAS p1 VDDA sg13_hv_pmos w=10u l=1u
+XM8 d2 PCAS p2 VDDA sg13_hv_pmos w=10u l=1u
+
+* feedback capacitor, 200 fF
+XCF VOUT IN cap_cmim w=11.49u l=11.49u
+
+* reset switch
+* The PMOS is sized so that its charge cancels the NMOS charge into IN at tt.
+XMRN IN RST VOUT VSS sg13_hv_nmos w=0.3u l=0.45u
+XMRP IN RSTB VOUT VDDA sg13_hv_pmos w=1.25u l=0.4u
+XMIN RSTB RST VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XMIP RSTB RST VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
+
+* wire loads
+Cw_in IN VSS 3f       ; wire estimate
+Cw_vout VOUT VSS 5f   ; wire estimate
+.ends

@@ -1,0 +1,24 @@
+* Packet subtractor
+.subckt subtractor VDDA IN VB PH PHB VGS1
+
+* source M1
+* Eight L = 10 um devices in series: 120 um2 of gate for matching, 100 nA at Vov near 0.6 V.
+XM1A N1 VGS1 VDDA VDDA sg13_hv_pmos w=1.5u l=10u ; stack unit, mirrors the DAC's diode 1:10
+XM1B N2 VGS1 N1 VDDA sg13_hv_pmos w=1.5u l=10u
+XM1C N3 VGS1 N2 VDDA sg13_hv_pmos w=1.5u l=10u
+XM1D N4 VGS1 N3 VDDA sg13_hv_pmos w=1.5u l=10u
+XM1E N5 VGS1 N4 VDDA sg13_hv_pmos w=1.5u l=10u
+XM1F N6 VGS1 N5 VDDA sg13_hv_pmos w=1.5u l=10u
+XM1G N7 VGS1 N6 VDDA sg13_hv_pmos w=1.5u l=10u
+XM1H D VGS1 N7 VDDA sg13_hv_pmos w=1.5u l=10u ; drain D held at VREF by M2 or M3
+
+* switches
+* The switches sit in an n-well tied to D: with the well at VDDA the body effect keeps
+* an hv PMOS off at 1.0 V. A low gate turns each one on.
+XM2 IN PHB D D sg13_hv_pmos w=1u l=0.5u ; pulse switch, on while PHB is low
+XM3 VB PH D D sg13_hv_pmos w=1u l=0.5u ; steering switch, on between pulses
+
+* wires
+Cw_D D 0 2f ; wire estimate
+Cw_VGS1 VGS1 0 5f ; wire estimate
+.ends subtractor

@@ -1,0 +1,74 @@
+* Packet trim DAC
+.subckt trim_dac VDDA VSS IREF T4 T3 T2 T1 T0 VGS1
+
+* reference diode
+* Unit device: w = 0.5 um, five L = 10 um in series (L = 50 um), about 13 nA near Vov 0.15 V.
+* The diode is 77.5 units, so code 0 gives 62/77.5 = 0.8 x IREF and code 31 gives 1.2 x IREF.
+XMRA NRA IREF VSS VSS sg13_hv_nmos w=38.75u l=10u ; 77.5 units
+XMRB NRB IREF NRA VSS sg13_hv_nmos w=38.75u l=10u
+XMRC NRC IREF NRB VSS sg13_hv_nmos w=38.75u l=10u
+XMRD NRD IREF NRC VSS sg13_hv_nmos w=38.75u l=10u
+XMRE IREF IREF NRD VSS sg13_hv_nmos w=38.75u l=10u
+
+* fixed part
+XMFA NFA IREF VSS VSS sg13_hv_nmos w=31u l=10u ; 62 units, always on
+XMFB NFB IREF NFA VSS sg13_hv_nmos w=31u l=10u
+XMFC NFC IREF NFB VSS sg13_hv_nmos w=31u l=10u
+XMFD NFD IREF NFC VSS sg13_hv_nmos w=31u l=10u
+XMFE VGS1 IREF NFD VSS sg13_hv_nmos w=31u l=10u
+
+* bit 4
+XM4A N4A IREF VSS VSS sg13_hv_nmos w=8u l=10u ; 16 units
+XM4B N4B IREF N4A VSS sg13_hv_nmos w=8u l=10u
+XM4C N4C IREF N4B VSS sg13_hv_nmos w=8u l=10u
+XM4D N4D IREF N4C VSS sg13_hv_nmos w=8u l=10u
+XM4E N4E IREF N4D VSS sg13_hv_nmos w=8u l=10u
+XS4 VGS1 T4 N4E VSS sg13_hv_nmos w=1u l=0.5u ; bit switch, drain side
+
+* bit 3
+XM3A N3A IREF VSS VSS sg13_hv_nmos w=4u l=10u ; 8 units
+XM3B N3B IREF N3A VSS sg13_hv_nmos w=4u l=10u
+XM3C N3C IREF N3B VSS sg13_hv_nmos w=4u l=10u
+XM3D N3D IREF N3C VSS sg13_hv_nmos w=4u l=10u
+XM3E N3E IREF N3D VSS sg13_hv_nmos w=4u l=10u
+XS3 VGS1 T3 N3E VSS sg13_hv_nmos w=1u l=0.5u
+
+* bit 2
+XM2A N2A IREF VSS VSS sg13_hv_nmos w=2u l=10u ; 4 units
+XM2B N2B IREF N2A VSS sg13_hv_nmos w=2u l=10u
+XM2C N2C IREF N2B VSS sg13_hv_nmos w=2u l=10u
+XM2D N2D IREF N2C VSS sg13_hv_nmos w=2u l=10u
+XM2E N2E IREF N2D VSS sg13_hv_nmos w=2u l=10u
+XS2 VGS1 T2 N2E VSS sg13_hv_nmos w=1u l=0.5u
+
+* bit 1
+XM1A N1A IREF VSS VSS sg13_hv_nmos w=1u l=10u ; 2 units
+XM1B N1B IREF N1A VSS sg13_hv_nmos w=1u l=10u
+XM1C N1C IREF N1B VSS sg13_hv_nmos w=1u l=10u
+XM1D N1D IREF N1C VSS sg13_hv_nmos w=1u l=10u
+XM1E N1E IREF N1D VSS sg13_hv_nmos w=1u l=10u
+XS1 VGS1 T1 N1E VSS sg13_hv_nmos w=1u l=0.5u
+
+* bit 0
+XM0A N0A IREF VSS VSS sg13_hv_nmos w=0.5u l=10u ; 1 unit
+XM0B N0B IREF N0A VSS sg13_hv_nmos w=0.5u l=10u
+XM0C N0C IREF N0B VSS sg13_hv_nmos w=0.5u l=10u
+XM0D N0D IREF N0C VSS sg13_hv_nmos w=0.5u l=10u
+XM0E N0E IREF N0D VSS sg13_hv_nmos w=0.5u l=10u
+XS0 VGS1 T0 N0E VSS sg13_hv_nmos w=1u l=0.5u
+
+* mirror reference for M1
+* Ten fingers of M1's own stack unit (w = 1.5 um each), so M1 carries a tenth of the DAC current.
+XMPA NPA VGS1 VDDA VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPB NPB VGS1 NPA VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPC NPC VGS1 NPB VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPD NPD VGS1 NPC VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPE NPE VGS1 NPD VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPF NPF VGS1 NPE VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPG NPG VGS1 NPF VDDA sg13_hv_pmos w=15u l=10u ng=10
+XMPH VGS1 VGS1 NPG VDDA sg13_hv_pmos w=15u l=10u ng=10
+
+* wires
+Cw_NG IREF VSS 10f ; wire estimate
+Cw_VGS1 VGS1 VSS 20f ; wire estimate
+.ends trim_dac

@@ -1,0 +1,1 @@
+"""OBELS pixel channel: measurement scripts, production trim search and model."""

@@ -1,0 +1,38 @@
+# Design notes
+
+Each design failure met while building the channel, with its cause and fix.
+
+## CTIA and bias
+
+- **Loop too slow on the budgeted current.** With six NBIAS units (6 uA at tt) the loop crossed unity at 3.5 MHz at ss, -20 C and 3.7 MHz at tt. The output sees the 0.3 pF load plus Cf in series with the detector and the input (about 0.17 pF), and beta is 0.157, so about 80 uS of input gm is needed for 4 MHz. Wider input devices gained little because the pair is already near 25/V. The tail now has eight units (7.8 uA at tt), which gives 4.26 MHz at ss and 4.72 MHz at ff.
+- **Little room below VREF at ff, 85 C.** With L = 1 um cascodes and an NCAS stack of 0.5/10 um devices, the slope fell by 1% at 0.27 V below VREF at ff, 85 C, because the cascodes needed about 0.13 V there. The cascodes are now 40/2 um, which adds about 6 dB of gain, and the stack uses 8 um devices. Lowering NCAS further buys room but costs gain, since the input pair's drains fall with it (62 dB at ff, -20 C with 7 um devices). The room is then 0.31 V at ff, 85 C, and the gain is at least 71 dB at all five corner and temperature points run.
+- **Reset pedestal.** With a 0.6 um PMOS in the reset switch, VOUT jumped by +1.8 mV at tt when RST opened, since the NMOS charge into IN was not cancelled. A 1.25 um PMOS gives +0.03 mV at tt, -0.27 mV at ss and +0.41 mV at ff.
+- **Core started without its start-up.** With the start-up devices removed, the 1 us supply ramp coupled 8% of VDDA into the core's NMOS gate line through the Cgd of the K devices, and the core ran within 2 us. The zero state could not be reached, so a bench could not have seen a missing start-up. About 0.6 pF of PMOS accumulation capacitance now decouples that line. Without the start-up the core then stays dead after both ramps at tt and ss. At ff, 85 C, leakage still starts it within 1 ms.
+- **Start-up that read a dead core as running.** The first detector compared a small PMOS mirror with the leakage of an off NMOS. A dead core still carries a creeping current that the PMOS mirror passes, so the detector read high and disabled the injector. The detector now compares 0.015 of the PMOS current with 0.04 of the NMOS diode current. At low current the K devices draw eight times the diode current, so the pull-up wins only while the core is off. About 5 nA stays in the pull-up once running.
+- **Start-up stalled at ss, -20 C, 3.6 V.** The detector's node rose only with the creeping current, so the injector fired 17 us after the 1 us ramp, and the regenerative turn-on then stopped with 'timestep too small'. A 1/2 um PMOS from VDDA to that node now lifts it during the ramp. The core reaches 90% of its current within 0.9 us at every corner run, and the transient completes.
+- **Swing window too short.** The upward ramp ran for 25 us and ended at 3.5 V, below the bend at ss with VDDA at 3.6 V, so the bench stopped with an error. It now runs for 33 us.
+
+## Level shifter
+
+- **Rail check that read nothing.** The first bench took the supply level from a vector it had not saved. An `if` on a missing vector is false, so the check that the outputs reach the rails could never fail. The bench now saves the supply nodes and reads them. A run with VDDL at 0.7 V, where the shifter stops at sf, -20 C, now ends with exit code 1.
+- **Widths read to six digits.** A `meas` result keeps six significant digits, 1 ps at 2.5 us, and `.option measdgt` changed nothing in ngspice 45. Each output edge is now timed from its own source edge (a delay of about 1 ns), and the source edges are exactly 100 ns apart at 50%.
+- **Rate change mixed with mismatch.** The first bench read 1 MHz and 5 MHz on two instances, so a mismatch run would have counted their difference as a rate effect. One instance now sees three pulses at 1 MHz and then three at 5 MHz.
+- **Numerical width error.** With reltol 1e-4 the width at ss, -20 C moved by 10 ps and the rate change by 8 ps against a run at reltol 1e-5. The bench uses reltol 1e-5, which agrees with reltol 1e-6 and a 0.1 ns step to 0.02 ps.
+- **Switch threshold.** A subtractor switch (w = 1 um, l = 0.5 um, well and source at 1.0 V, 0.1 V across) still passes 0.06 to 1.2 uA over the corners with its gate at 0.3 V (the most at ff, 85 C), and there needs about 0.6 V to fall below 100 nA. Break-before-make is therefore judged at 1.0 V, where the gate reaches the switch's source. The width is read at 0.3 V, and reads the same within 0.1 ps at 0.6 V because both edges rise with the same slope.
+
+The first-cut circuit met its figures at every corner and at both crossings, sf at -20 C with VDDL 1.08 V and VDDA 3.6 V and fs at 85 C with 1.32 V and 3.0 V, run in plain ngspice outside CI. At sf, -20 C, 3.6 V it still switches with VDDL at 0.8 V.
+
+## Sample-and-hold
+
+- **Column line not settled at the opening.** With one NBIAS unit (1 uA) the NMOS follower slewed the 1 pF column line at 1 V/us, so after a 1.25 V step down it was still slewing when the pass gate opened. SHOUT kept falling with the follower cut off and pulled the hold node down by about 10 mV through the follower's gate-to-body capacitance, and the two gains of the trim read differed by 0.27% at tt. The follower now sinks two NBIAS units (2 uA, 2 V/us) and settles inside the 1 us window.
+- **Hold droop from gmin.** The hold node fell by 25 to 39 uV/us at tt, in proportion to its level. A DC check of the hold node's devices gave under 1 fA at tt and 0.14 pA at ff, 85 C, so the droop came from ngspice's default gmin of 1 pS across each junction. The bench sets gmin to 1e-15.
+- **Floating hold node at the operating point.** With SAMPLE low at t = 0 the operating point failed (gmin and source stepping) and ngspice fell back to a transient start with the hold node near 0 V. The bench now starts inside a sample window.
+- **Read check that read nothing.** A check loop named its vectors as `sh_{$&k}`, which `if` does not expand, so it compared nothing and would have passed a failed read. The reads are now stored in one vector and checked with `vecmin`.
+- **NBIAS kicked at the opening.** The release delay first discharged its node through a full NBIAS unit, whose drain swung 3 V just as the gate opened, and the follower bias used a full unit too. NBIAS (the bench stand-in, undecoupled) moved 13 mV at the opening and 22 mV at the start of a window. The delay now uses a 0.3 um tail (0.15 uA) into 6 fF, and the follower bias a half unit into a 1:2 mirror. The kick at the opening is now 2.6 mV, and the largest, at the start of a window, 12.7 mV at tt.
+- **Little room at the top of the range.** At ss, 3.0 V, -20 C the static gain of the first cut (a 10 um PMOS follower) fell by 1% at VIN = 2.07 V, 70 mV above the range. A 20 um follower lowers Vsg by about 45 mV and moves that point to 2.12 V.
+
+## Subtractor and trim DAC
+
+## Channel and logic
+
+## Tolerances
