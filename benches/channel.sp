@@ -8,9 +8,13 @@ VREF VREFS 0 {vref}
 * (a) RST opens at ta with the photocurrent on; reads at ta+0.5u and ta+8.5u give the slope.
 * The photocurrent stops, then 16 packets at 1.9 MHz walk VOUT back down the same window.
 * CODE goes to 0 synchronously after the 16th pulse, so that pulse runs its full clock.
-.param ta=3u ts0=3.5u ts1=11.5u tdark=11.6u tp0=12.4u tc1=12.0u trel_a=12.5u tstop_a=21.1u tp1=21.6u
+.param ta=3u ts0=3.5u ts1=11.5u tdark=11.6u tc1=12.0u tp0=12.5u trel_a=12.6u tstop_a=21.2u
++ tp1=22.1u
 * (b) RST and RST_N open together at trel with the photocurrent on; CODE goes to 0 at trel+40u.
-.param treset=21.8u tc2=22.0u tvres=23.9u trel=24u tstop=64u tread=64.3u tend=65u
+.param treset=22.3u tc2=22.5u tvres=24.2u trel=24.5u tstop=64.5u tread=64.8u tend=65.2u
+* Each S/H window ends at a VOUT read. The follower's start kicks VOUT for about 0.3 us, so
+* no window starts within 0.5 us before another read.
+.param wsh=0.8u
 
 * photocurrent
 IPH IN VDET PWL(0 {iph} {tdark} {iph} {tdark+5n} 0 {treset} 0 {treset+5n} {iph})
@@ -18,14 +22,14 @@ IPH IN VDET PWL(0 {iph} {tdark} {iph} {tdark+5n} 0 {treset} 0 {treset+5n} {iph})
 * controls on falling clock edges, with 1 ns edges
 VRSTN RSTNS 0 PWL(0 0 {trel_a} 0 {trel_a+1n} {vddl} {treset} {vddl} {treset+1n} 0 {trel} 0 {trel+1n} {vddl})
 VRST RSTS 0 PWL(0 {vdd} {ta} {vdd} {ta+1n} 0 {treset} 0 {treset+1n} {vdd} {trel} {vdd} {trel+1n} 0)
-VSMP SMPS 0 PWL(0 {vdd} 100n {vdd} 101n 0 {tp0-1u} 0 {tp0-1u+1n} {vdd} {tp0} {vdd} {tp0+1n} 0
-+ {tp1-1u} 0 {tp1-1u+1n} {vdd} {tp1} {vdd} {tp1+1n} 0
-+ {tvres-1u} 0 {tvres-1u+1n} {vdd} {tvres} {vdd} {tvres+1n} 0
-+ {tread-1u} 0 {tread-1u+1n} {vdd} {tread} {vdd} {tread+1n} 0)
-VSMPB SMPBS 0 PWL(0 0 100n 0 101n {vdd} {tp0-1u} {vdd} {tp0-1u+1n} 0 {tp0} 0 {tp0+1n} {vdd}
-+ {tp1-1u} {vdd} {tp1-1u+1n} 0 {tp1} 0 {tp1+1n} {vdd}
-+ {tvres-1u} {vdd} {tvres-1u+1n} 0 {tvres} 0 {tvres+1n} {vdd}
-+ {tread-1u} {vdd} {tread-1u+1n} 0 {tread} 0 {tread+1n} {vdd})
+VSMP SMPS 0 PWL(0 {vdd} 100n {vdd} 101n 0 {tp0-wsh} 0 {tp0-wsh+1n} {vdd} {tp0} {vdd} {tp0+1n} 0
++ {tp1-wsh} 0 {tp1-wsh+1n} {vdd} {tp1} {vdd} {tp1+1n} 0
++ {tvres-wsh} 0 {tvres-wsh+1n} {vdd} {tvres} {vdd} {tvres+1n} 0
++ {tread-wsh} 0 {tread-wsh+1n} {vdd} {tread} {vdd} {tread+1n} 0)
+VSMPB SMPBS 0 PWL(0 0 100n 0 101n {vdd} {tp0-wsh} {vdd} {tp0-wsh+1n} 0 {tp0} 0 {tp0+1n} {vdd}
++ {tp1-wsh} {vdd} {tp1-wsh+1n} 0 {tp1} 0 {tp1+1n} {vdd}
++ {tvres-wsh} {vdd} {tvres-wsh+1n} 0 {tvres} 0 {tvres+1n} {vdd}
++ {tread-wsh} {vdd} {tread-wsh+1n} 0 {tread} 0 {tread+1n} {vdd})
 
 * pulse code: on from tc1 to tstop_a and from tc2 to tstop
 VEN EN 0 PWL(0 0 {tc1} 0 {tc1+1n} 1 {tstop_a} 1 {tstop_a+1n} 0 {tc2} 0 {tc2+1n} 1 {tstop} 1 {tstop+1n} 0)

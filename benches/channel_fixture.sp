@@ -17,9 +17,12 @@ RDET IN VDET 1G
 VDET VDET VREF 0
 
 * clock: rising edges at 50 ns + k x 100 ns, falling edges on multiples of 100 ns
-VCLK CLKS 0 PULSE(0 {vddl} 50n 1n 1n 49n 100n)
+* Two sources in series give each 1 ns edge a corner just past its 50% point. The logic's
+* input bridge samples only at the simulator's time points, and a corner is always one, so
+* every edge reaches the accumulator at the same instant of its clock period.
+VCLKA CLKS CLKM PULSE(0 {0.5002*vddl} 50n 0.5n 0.5n 49.5n 100n)
+VCLKB CLKM 0 PULSE(0 {0.4998*vddl} 50.5n 0.5n 0.5n 49.5n 100n)
 RCLK CLKS CLK 1k
-CCLK CLK 0 5f
 
 * controls, through 1 kOhm
 RRSTN RSTNS RST_N 1k

@@ -14,14 +14,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from obels import packet
+
 TARGET_MV = 50.0
 BITS = 5
 TOP = (1 << BITS) - 1
-PACKETS = 16
-GROUPS = 4
-STEP_BENCH = "benches/step.sp"
 GAIN_BENCH = "benches/sh_gain.sp"
-TRIM_LINE = ".param trim=16 trim_prev=16"
 TRIM_TEMP = 27
 SETTLE_LIMIT_LSB = 0.1
 
@@ -49,7 +47,10 @@ class Result:
 
 
 def search(read_step):
-    """Binary search for the code whose step is nearest 50 mV; read_step(code) gives mV."""
+    """Binary search for the code whose step is nearest 50 mV; read_step(code) gives mV.
+
+    Every step read must rise with the code; a fall among the codes read fails the search.
+    """
     reads = {}
 
     def read(code):
@@ -65,13 +66,15 @@ def search(read_step):
 
     if code < TOP:
         below, above = read(code), read(code + 1)
-        if above <= below:
-            raise NonMonotonic(
-                f"step falls from {below:.3f} mV at code {code} to {above:.3f} mV at {code + 1}")
         if abs(above - TARGET_MV) < abs(below - TARGET_MV):
             code += 1
 
     step = read(code)
+    ordered = sorted(reads.items())
+    for (low, low_step), (high, high_step) in zip(ordered, ordered[1:]):
+        if high_step <= low_step:
+            raise NonMonotonic(
+                f"step falls from {low_step:.3f} mV at code {low} to {high_step:.3f} mV at {high}")
     if code in (0, TOP):
         raise OutOfRange(code, step)
     return Result(code, step, reads)
@@ -103,16 +106,6 @@ def load_table(path):
     return table
 
 
-def step_from_reads(reads, gain, channel="s"):
-    """Per-packet step in mV from one packet read: S/H (channel 's') or VOUT ('v')."""
-    total = sum(reads[f"{channel}0_{g}"] - reads[f"{channel}1_{g}"] for g in range(GROUPS))
-    return total / gain / PACKETS * 1e3
-
-
-def _read_names():
-    return [f"{c}{i}_{g}" for c in "vs" for i in (0, 1) for g in range(GROUPS)]
-
-
 class ChannelTrim:
     """The trim search on the channel's transistors, one ngspice run per read."""
 
@@ -134,16 +127,14 @@ class ChannelTrim:
         return self.gain
 
     def packet_reads(self, code, previous, temp):
-        line = f".param trim={code} trim_prev={previous}"
-        deck = self.session.deck(STEP_BENCH, {TRIM_LINE: line}, temp)
-        return self.session.run(
-            f"read_{code}_from_{previous}_at_{temp}", deck, "packet_reads.txt", _read_names())
+        return packet.read(self.session, f"read_{code}_from_{previous}_at_{temp:g}",
+                           trim=code, previous=previous, temp=temp)
 
     def read_step(self, code):
         """S/H-read step at 27 C; TRIM moves from the last code read, then settles 10 us."""
         reads = self.packet_reads(code, self.previous, TRIM_TEMP)
         self.previous = code
-        step = step_from_reads(reads, self.gain)
+        step = packet.step_from_reads(reads, self.gain, channel="s")
         print(f"code {code:2d}: {step:.4f} mV", flush=True)
         return step
 
@@ -151,7 +142,7 @@ class ChannelTrim:
         """The same code read after TRIM moves from the farther end code; in LSBs."""
         far = 0 if code > TOP // 2 else TOP
         reads = self.packet_reads(code, far, TRIM_TEMP)
-        again = step_from_reads(reads, self.gain)
+        again = packet.step_from_reads(reads, self.gain, channel="s")
         return again
 
 
@@ -172,7 +163,7 @@ def run_bench():
             print(f"settle_check_lsb = {abs(again - result.step_mv) / abs(lsb_mv):.4f}")
         temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
         reads = trim.packet_reads(result.code, result.code, temp)
-        step = step_from_reads(reads, 1.0, channel="v")
+        step = packet.step_from_reads(reads)
     except OutOfRange as error:
         print(f"trim_code = {error.code}")
         print(f"trim_step_mv = {error.step_mv:.4f}")

@@ -1,0 +1,45 @@
+"""Dark packet reads: four groups of four packets, each from reset (benches/step.sp)."""
+
+STEP_BENCH = "benches/step.sp"
+RATE_LINE = ".param vref=1.0 code=6554 p=10 npre=10 nb=2"
+TRIM_LINE = ".param trim=16 trim_prev=16"
+GROUPS = 4
+PACKETS = 16
+CLOCK_HZ = 10e6
+
+
+def read_names():
+    """The reads that benches/step.sp writes: VOUT (v) and SHOUT (s), before (0) and after (1)."""
+    return [f"{c}{i}_{g}" for c in "vs" for i in (0, 1) for g in range(GROUPS)]
+
+
+def step_from_reads(reads, gain=1.0, channel="v"):
+    """Per-packet step in mV: the four group steps over 16 packets, over the read's gain."""
+    if gain == 0:
+        raise ValueError("a read gain of zero")
+    total = sum(reads[f"{channel}0_{g}"] - reads[f"{channel}1_{g}"] for g in range(GROUPS))
+    return total / gain / PACKETS * 1e3
+
+
+def rate_line(code, period, pre, between):
+    """The bench's rate parameters: code, clocks between pulses, pulses before and between groups."""
+    return f".param vref=1.0 code={code} p={period} npre={pre} nb={between}"
+
+
+def trim_line(trim, previous):
+    return f".param trim={trim} trim_prev={previous}"
+
+
+def deck(session, code=6554, period=10, pre=10, between=2, trim=16, previous=None, temp=None):
+    """The step bench's text at the given rate and trim code."""
+    previous = trim if previous is None else previous
+    replace = {
+        RATE_LINE: rate_line(code, period, pre, between),
+        TRIM_LINE: trim_line(trim, previous),
+    }
+    return session.deck(STEP_BENCH, replace, temp)
+
+
+def read(session, name, **settings):
+    """Run one packet read and return its reads."""
+    return session.run(name, deck(session, **settings), "packet_reads.txt", read_names())
