@@ -1,6 +1,4 @@
 * Channel fixture for the benches
-* The bench around it drives VREFS, EN (0 or 1: CODE on), RSTS, RSTNS, SMPS and SMPBS, adds
-* the photocurrent from IN to VDET, and sets the parameters code, trim and trim_prev.
 .include analog/obels_channel.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .func bit(c, k) {floor(c/pwr(2, k)) - 2*floor(c/pwr(2, k+1))}
@@ -25,6 +23,8 @@ VCLKB CLKM 0 PULSE(0 {0.4998*vddl} 50.5n 0.5n 0.5n 49.5n 100n)
 RCLK CLKS CLK 1k
 
 * controls, through 1 kOhm
+* The including bench drives VREFS, RSTS, RSTNS, SMPS, SMPBS and EN, adds the photocurrent
+* from IN to VDET, and sets code, trim and trim_prev.
 RRSTN RSTNS RST_N 1k
 RRST RSTS RST 1k
 RSMP SMPS SAMPLE 1k
@@ -75,6 +75,10 @@ RT3 TS3 TRIM3 1k
 RT2 TS2 TRIM2 1k
 RT1 TS1 TRIM1 1k
 RT0 TS0 TRIM0 1k
+
+* DAC's mirror node, a start for the operating point
+* Without it some mismatch samples at -20 C fell back to a transient operating point.
+.nodeset v(xch.VGS1)={vdd-1.3}
 
 * channel, its output loaded by the column line
 XCH VDDA VDDL 0 VREF IREF CLK RST_N

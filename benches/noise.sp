@@ -1,8 +1,4 @@
 * OBELS output noise estimate at the end of the 40 us run
-* ngspice has no periodic noise analysis: the continuous-time .noise of the integrator is
-* taken over 12.5 kHz to 1 GHz (the 40 us window's lower edge), and the sampled terms are
-* added by hand: reset kT/C on Cf, the S/H's kT/C on its hold capacitor, and the packets'
-* own charge noise, N x 2kT(2/3)gm(M1)T.
 .param vref=1.0 packets=76 width=100n cf=200f chold=200f
 
 * supplies and reference
@@ -47,6 +43,8 @@ if (vnbias < 0.4) | (vnbias > 1.5)
 end
 
 * continuous-time noise at VOUT over the run's band
+* ngspice has no periodic noise analysis, so the integrator's .noise is taken from 12.5 kHz
+* (the 40 us window's lower edge) to 1 GHz, and the sampled terms are added by hand below.
 noise v(VOUT) VREF dec 20 12.5k 1G
 let ctia_noise = onoise_total
 set ctia_noise = "$&ctia_noise"
@@ -66,6 +64,8 @@ if gm_m1 <= 0
 end
 
 * sampled and by-hand terms
+* reset kT/C on Cf, the S/H's kT/C on its hold capacitor, and the packets' own charge noise,
+* N x 2kT(2/3)gm(M1)T
 let kt = 1.380649e-23*(@rdet[temp] + 273.15)
 let ctia_noise_uv = $ctia_noise*1e6
 let reset_ktc_uv = sqrt(kt/cf_v)*1e6

@@ -1,20 +1,17 @@
 * Dark packet groups
-* Four groups of four packets, each from reset, with pulses running at the test rate in
-* between. The bench sets code, the pulse period p in clocks (10 at 1 MHz, 2 at 5 MHz),
-* npre pulses before the first group and nb pulses between groups, all with RST closed.
-* Times count falling clock edges (100 ns) from t = 0; RST_N opens at edge 5.
-*
-* In each group CODE goes to 0 synchronously right after a pulse, so every packet runs its
-* full clock and the accumulator keeps its phase. RST opens in that quiet gap, the first read
-* follows 0.8 us later, CODE returns, and after the fourth packet CODE goes to 0 again for
-* the second read. The reads are where the sample-and-hold's SAMPLE falls. SAMPLE is high
-* for the first clock, so that the hold node has a DC path at the operating point.
 .param clk=100n n0=5
 .param s0={n0 + npre*p + 1} glen={20 + 4*p + nb*p}
 .param s1={s0 + glen} s2={s0 + 2*glen} s3={s0 + 3*glen} nend={s0 + 3*glen + 26 + 4*p}
 
-* group edges: RST opens at s+2, reads at s+10 and s+19+4p, CODE off over s..s+11 and
-* s+11+4p..s+20+4p, RST closes at s+20+4p
+* group edges
+* Times count falling clock edges (100 ns) from t = 0, and RST_N opens at edge 5. The bench
+* sets code, the pulse period p in clocks (10 at 1 MHz, 2 at 5 MHz), npre pulses before the
+* first group and nb pulses between groups, all with RST closed.
+* Each group stops CODE synchronously right after a pulse (edge s), so every packet runs its
+* full clock and the accumulator keeps its phase. RST opens at s+2, the first read is at s+10,
+* CODE returns at s+11, stops again after the fourth packet at s+11+4p, the second read is at
+* s+19+4p, and RST closes with CODE back on at s+20+4p. SAMPLE falls at each read and is high
+* for the first clock, so that the hold node has a DC path at the operating point.
 .param a0={s0*clk} a1={s1*clk} a2={s2*clk} a3={s3*clk}
 .param q={4*p*clk}
 

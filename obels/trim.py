@@ -80,6 +80,14 @@ def search(read_step):
     return Result(code, step, reads)
 
 
+def lsb(result):
+    """Step change of one code at the result, from the neighbouring codes that were read."""
+    neighbours = [c for c in (result.code - 1, result.code + 1) if c in result.reads]
+    if not neighbours:
+        raise TrimError(f"no neighbouring code of {result.code} was read")
+    return sum(abs(result.reads[c] - result.step_mv) for c in neighbours) / len(neighbours)
+
+
 def load_table(path):
     """A written step table: CSV rows of code and step_mv, every code 0 to 31 once."""
     path = Path(path)
@@ -139,7 +147,7 @@ class ChannelTrim:
         return step
 
     def settle_check(self, code):
-        """The same code read after TRIM moves from the farther end code; in LSBs."""
+        """The same code read again, after TRIM moves from the farther end code."""
         far = 0 if code > TOP // 2 else TOP
         reads = self.packet_reads(code, far, TRIM_TEMP)
         again = packet.step_from_reads(reads, self.gain, channel="s")
@@ -156,11 +164,13 @@ def run_bench():
         gain = trim.sh_gain()
         print(f"sh_gain_trim = {gain:.6f}", flush=True)
         result = search(trim.read_step)
-        lsb_mv = (result.reads.get(result.code + 1, result.step_mv)
-                  - result.reads.get(result.code - 1, result.step_mv)) / 2
+        lsb_mv = lsb(result)
         if os.environ.get("OBELS_SETTLE_CHECK") == "1":
             again = trim.settle_check(result.code)
-            print(f"settle_check_lsb = {abs(again - result.step_mv) / abs(lsb_mv):.4f}")
+            settle = abs(again - result.step_mv) / lsb_mv
+            print(f"settle_check_lsb = {settle:.4f}", flush=True)
+            if settle > SETTLE_LIMIT_LSB:
+                raise TrimError(f"two reads of code {result.code} differ by {settle:.3f} LSB")
         temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
         reads = trim.packet_reads(result.code, result.code, temp)
         step = packet.step_from_reads(reads)

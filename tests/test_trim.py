@@ -53,3 +53,8 @@ def test_table_command_exit_codes(capsys):
     assert "trim_code = 17" in capsys.readouterr().out
     assert trim.main(["--table", str(CASES / "trim_all_low.csv")]) == 1
     assert trim.main(["--table", str(CASES / "trim_garbled.csv")]) == 1
+
+
+def test_lsb_from_the_neighbouring_reads():
+    result = table_search("trim_nearer_above.csv")
+    assert trim.lsb(result) == pytest.approx(0.65)

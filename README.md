@@ -1,0 +1,120 @@
+# OBELS pixel channel
+
+OBELS is a pixel-channel macro for a short-wave infrared focal-plane readout on IHP SG13G2. A
+capacitive transimpedance integrator (CTIA) integrates the detector's photocurrent on a 200 fF
+feedback capacitor, and the scene background is removed during integration: a phase
+accumulator fires pulses at a rate set by a 16-bit code, and each pulse takes a 10 fC packet
+(100 nA for one 100 ns clock) off the integrator, a 50 mV step at its output. Each packet is
+trimmed in production at 27 C by a 5-bit current DAC, and a sample-and-hold buffers the
+integrator output onto the column line.
+
+```
+      CODE[15:0] CLK RST_N (1.2 V)            TRIM[4:0] (3.3 V)        IREF (1 uA in)
+             |                                        |                     |
+     +-------v--------+  PULSE  +---------------+  +--v---------------------v--+
+     | pfm_accumulator|-------->| level_shifter |  | trim_dac                   |
+     | (SystemVerilog)|  1.2 V  | gate driver   |  | 0.8 to 1.2 x IREF          |
+     +----------------+         +---+-------+---+  +-------------+--------------+
+                                 PH |       | PHB                | VGS1
+                                    v       v                    v
+                            +----------------------------------------+
+              VB = VREF <---| subtractor: M1 100 nA source, M2 to IN, |
+                            | M3 to VB between pulses                 |
+                            +--------------------+-------------------+
+                                                 | packet
+   detector 1 pF || 1 GOhm || Iph               v
+   (IN to VDET = VREF) ------------------> IN +------+ VOUT +-------------+ SHOUT
+                                              | ctia |----->| sample_hold |------>
+                      ctia_bias (start-up) -->| + Cf |      +-------------+
+                                  RST (3.3 V)-|      |   SAMPLE, SAMPLEB (3.3 V)
+                                              +------+
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45
+with the kit's PSP models. Each was printed by `signoff run signoff/obels.toml` (the run of
+`make test`), and the column names the bench that `signoff sim` runs alone. Corners: tt (3.3 V, 27 C),
+ss (3.0 V, -20 C, worst-case passives) and ff (3.6 V, 85 C, best-case passives).
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| whole-channel residue error | +-5 mV | -0.55 mV | -0.78 mV | +0.42 mV | `signoff sim signoff/obels.toml channel --corner tt,ss,ff` |
+| analog power at 3.3 V | 80 uW | 45.3 uW | (33.0 uW) | (63.2 uW) | the same runs |
+| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.07 / 50.08 / 50.07 mV | code 24: 49.95 / 49.98 / 50.00 mV | code 8: 49.81 / 49.86 / 49.89 mV | `signoff sim signoff/obels.toml step_trimmed --corner C` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.56 / 0.55 / 0.54% | | | `signoff sim signoff/obels.toml step --corner tt` |
+| packet change 1 to 5 MHz | 0.5% | 0.003% | 0.002% | 0.017% | `signoff sim signoff/obels.toml rate --corner C` |
+| CTIA DC gain | 60 dB | 79.2 dB | 82.0 dB | 77.9 dB | `signoff sim signoff/obels.toml ctia_loop --corner C` |
+| CTIA phase margin | 60 deg | 84.6 deg | 84.4 deg | 84.8 deg | the same runs |
+| CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `signoff sim signoff/obels.toml ctia_startup --corner C` |
+| CTIA swing above VREF | 1.0 V at ss | 1.93 V | 1.71 V | 2.14 V | `signoff sim signoff/obels.toml ctia_swing --corner C` |
+| output noise, estimate | 700 uV (stretch) | 849 uV | 769 uV | 946 uV | `signoff sim signoff/obels.toml noise --corner C` |
+| model against transistors | +-3 mV | not built | | | |
+| accumulator bench, slack and violations | 0 / 0 ns / 0 | not built | | | |
+
+Figures in parentheses are printed at corners where the specification sets no limit. The
+output noise is an estimate: ngspice has no periodic noise analysis, so the integrator's
+continuous-time `.noise` over 12.5 kHz to 1 GHz is added to hand terms for the reset kT/C, the
+S/H's kT/C and the packets' own charge noise (see `benches/noise.sp`). Rows not yet met, and the
+parts not yet built, are listed in `signoff/pending`; `make test` prints that list.
+
+## Getting started
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP and R3 OSDI
+models), Icarus Verilog 13 (for ngspice's `d_cosim`), Python 3 with pytest, GNU make, and
+`signoff`, the sign-off command that judges the benches against the specification's limits.
+The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off:
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+```
+make typical      # whole channel at tt: residue, its expected value and the error
+make test         # unit tests, then signoff run over every corner, then signoff/pending
+```
+
+`make trim CORNER=ss` runs the production trim at 27 C and writes the code and the step to
+`build/trim/ss.txt`. `make corners` runs `signoff run` alone. CI runs `.ci/run`, which installs
+pytest and runs `make test`.
+
+## Operation
+
+VREF and VB are one net, driven at 1.0 V; the detector's far end VDET must sit at VREF so that
+its shunt carries no current. IREF is a 1.0 uA reference current into the DAC. CLK runs at
+10 MHz; RST, SAMPLE, SAMPLEB and TRIM are 3.3 V levels, CLK, RST_N and CODE are 1.2 V levels.
+
+A frame starts with RST high (the integrator reset) and RST_N low. RST and RST_N are released
+on the same falling clock edge. The accumulator adds CODE on every rising edge and drives PULSE
+high for one clock on each carry, so the pulse rate is CODE / 65536 x 10 MHz (12452 gives
+1.9 MHz); codes above 32768 are held at 32768, so pulses never merge. To end the packets, set
+CODE to 0 on a falling clock edge: a pulse already under way runs its full clock and no further
+pulse starts. Read VOUT, or sample it onto SHOUT, at least 0.2 us after the last pulse. Use
+RST_N only for the reset phase, since pulling it low during a pulse cuts that packet short.
+
+The sample-and-hold tracks while SAMPLE is high and holds when it falls. Its input range is
+VREF - 0.25 V to VREF + 1.0 V at every corner, and its gain (about 0.992) must be divided out;
+the trim measures it from a VREF step of -0.2 V with RST closed.
+
+## Ports
+
+| port | level | function |
+|---|---|---|
+| VDDA | 3.0 to 3.6 V | analog supply |
+| VDDL | 1.08 to 1.32 V | logic supply |
+| VSS | 0 V | ground |
+| VREF | 1.0 V | integrator reference and packet steering level (VB) |
+| IREF | 1.0 uA in | DAC reference current |
+| CLK | VDDL | 10 MHz clock |
+| RST_N | VDDL | accumulator reset, active low |
+| CODE15 to CODE0 | VDDL | pulse-rate code |
+| TRIM4 to TRIM0 | VDDA | packet trim code, static |
+| RST | VDDA | integrator reset, active high |
+| SAMPLE, SAMPLEB | VDDA | sample-and-hold control, complementary |
+| IN | near VREF | detector input |
+| VOUT | VREF - 0.25 V to VREF + 1.0 V | integrator output |
+| SHOUT | | sample-and-hold output |
+
+## Files
+
+`analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the top), `rtl/` the
+accumulator, `benches/` the ngspice decks, `obels/` the Python measurement scripts and the trim
+search, `tests/` their unit tests, `signoff/` the configuration and the pending list, and
+`docs/` the design review and the design notes.

@@ -1,0 +1,30 @@
+# Design review
+
+The plan was reviewed twice before and during the first circuit. Each row names the failing
+case that the review found, its severity, the fix, and the bench, test or recorded run that
+covers it. Figures come from the schematic; the runs that made them are in the README's table
+of results and in the design notes.
+
+## First round
+
+| ID | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| DR-1 | 16 dark packets from reset walk VOUT 0.8 V below VREF, out of the CTIA's linear room, so the trim reads a short step | high | dark reads in four groups of four packets, each from reset (about 0.2 V); at least 0.25 V of linear room below VREF at every corner | `ctia_swing` prints `room_below_v`, held by the project's row `ctia_room_below` at every corner; `step` prints `group_excursion_mv` | met on the schematic at tt, ss and ff |
+| DR-2 | the residue read falls on the 76th carry, and RST/RST_N released apart count or lose pulses | high | RST and RST_N released on one falling clock edge; pulses stopped by CODE going to 0 synchronously; VOUT read in a quiet gap at least 0.2 us after the last pulse; slope times the actual elapsed time | `channel` counts packets as whole clocks of PULSE (a cut pulse fails the run) and prints `gap_to_read_ns`, held by the row `read_gap` | met at tt |
+| DR-3 | with VDET at 0 V the 1 GOhm shunt adds 1.2 nA, counted as packet charge | high | every bench ties VDET to VREF | the benches' detector; `tests/test_residue.py` checks the residue formula against a known shunt current | done |
+| DR-4 | slope read above VREF and packets below it leave the CTIA's gain error in the residue | medium | slope and packet step share one output window (photocurrent up 0.8 V, 16 packets back down) | `channel` writes both windows' levels to its reads | met at tt |
+| DR-5 | the residue shares, added as RSS, hide a linear sum over 5 mV; default tolerances allow mV | medium | linear residue budget of 3.75 mV; every deck sets reltol 1e-4 and a maximum step | tolerance run in the design notes | see the design notes |
+| DR-6 | keeping a bit only while under 50 mV truncates by up to an LSB; the 16-packet step compared with 50 mV drops every bit; no settle wait; end codes accepted | high | per-packet step compared; code+1 read and the nearer kept; TRIM settles 10 us before each read; end codes fail | `tests/test_trim.py` on written step tables in `tests/cases/`; `make trim` prints `settle_check_lsb` | met; 0.0003 LSB at tt |
+| DR-7 | a start-up ratio of two dead runs reads 1.0, and a `.op` can settle in the zero state | high | the ratio is taken against the running state's design current (.ic); 1 us and 1 ms ramps; every bench checks the bias first | `ctia_startup`; every bench quits when NBIAS is dead | bench met; the planted fault (start-up branch removed) is not built yet |
+| DR-8 | the S/H gain calibrated away from the read levels, and a bias that drops with the gate, err by up to 0.3% | medium | gain from a VREF step of -0.2 V at the read levels with the reads' SAMPLE timing; PMOS follower n-well tied to its source; bias held until the gate has opened | `sh_gain` prints the gain at VREF and at VREF - 0.2 V, held by the row `sh_gain_match` (0.3%) | met at tt |
+| DR-9 | the packets' own charge noise, 0.84 mV at Vov 0.3 V, is left out of the noise budget | medium | M1 at Vov near 0.6 V; the term N x 2kT(2/3)gm T added by hand | `noise` prints `packet_noise_uv` on its own line | printed; the stretch row is not met |
+| DR-10 | a slow NMOS input on 1.08 V logic against fast PMOS at 3.6 V, -20 C is in no corner | medium | crossing run before the corners close | level shifter bench, run at sf, -20 C, 1.08 V / 3.6 V and at fs, 85 C, 1.32 V / 3.0 V (design notes); the crossing runs of the other blocks come with the corner work | level shifter run; the rest comes later |
+
+## Second round
+
+| case | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| R2-1 | the S/H only had to work from VREF - 0.25 V to VREF, so a residue above VREF could clip at ss, 3.0 V, -20 C | high | the S/H range is VREF - 0.25 V to VREF + 1.0 V at every corner; VREF is 1.0 V and the PMOS follower is sized for 2.0 V at ss | `sample_hold` samples both ends and the levels between, held by the row `sh_range`; `channel` reads SHOUT at the residue and fails beyond 2 mV, held by the row `sh_residue` | fixed |
+| R2-2 | the 10 ms frame with twenty 0.2% steps is undefined and would overrun the integrator, while a linear model still passes | medium | define the frame's background, code, steps and resets so that VOUT stays in range; the model gets the measured output limits and reports a clipped frame | the model and its tests | not built yet; listed as pending |
+| R2-3 | stopping the pulses with RST_N cuts the 76th packet, which still counts | high | CODE goes to 0 synchronously and the pulse in flight runs its full clock; RST_N is kept for the reset phase | `channel` stops CODE at 64.5 us, inside the 76th pulse (64.45 to 64.55 us), and fails on a fractional pulse count | fixed |
+| R2-4 | the rate bench starts each group from rest, so M1's gate has not reached its steady state at 5 MHz | medium | before every group, pulses run at the test rate for 10 us with RST closed. Each group pauses the pulses for 0.8 us around RST's opening and again before its second read (CODE at 0 synchronously, so the accumulator keeps its phase), because a read needs the CTIA settled and a 5 MHz gap is 100 ns | `rate` | fixed |
