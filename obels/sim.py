@@ -53,8 +53,9 @@ def inline(path, root=ROOT):
 class Session:
     """Decks run in one folder at one corner, with signoff's header and netlist."""
 
-    def __init__(self, folder=None, header=None, netlist=None):
+    def __init__(self, folder=None, header=None, netlist=None, root=ROOT):
         env = os.environ
+        self.root = Path(root)
         self.folder = Path(folder or env.get("SIGNOFF_DIR") or ".").resolve()
         self.header = header or env.get("SIGNOFF_HEADER")
         self.netlist = netlist or env.get("SIGNOFF_NETLIST")
@@ -81,7 +82,7 @@ class Session:
 
     def deck(self, bench, replace=None, temp=None):
         """A bench's text with the corner header and cells, and some lines replaced."""
-        body = inline(bench)
+        body = inline(bench, self.root)
         for old, new in (replace or {}).items():
             if body.count(old) != 1:
                 raise SimError(f"{bench}: expected exactly one line {old!r}")
