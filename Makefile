@@ -22,8 +22,8 @@ $(VVP): rtl/pfm_accumulator.sv
 # whole channel at tt: residue, its expected value and the error
 typical: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt -j 1 --out $(TYPICAL)
-	@grep -E '^(slope_v_per_us|step_mv|packets|residue_mv|expected_mv|residue_error_mv|analog_power_uw|gap_to_read_ns|sh_residue_mv) ' \
-		$(TYPICAL)/spec/channel/tt/run.log
+	@grep -hE '^(slope_v_per_us|step_mv|packets|residue_mv|expected_mv|residue_error_mv|analog_power_uw|gap_to_read_ns|sh_residue_mv) ' \
+		$(TYPICAL)/spec/channel/tt/run.log $(TYPICAL)/spec/channel/tt/post.log
 
 # production trim at 27 C: writes the code and the step to build/trim/CORNER.txt
 trim: rtl

@@ -89,7 +89,10 @@ CODE to 0 on a falling clock edge: a pulse already under way runs its full clock
 pulse starts. Read VOUT, or sample it onto SHOUT, at least 0.2 us after the last pulse. Use
 RST_N only for the reset phase, since pulling it low during a pulse cuts that packet short.
 
-The sample-and-hold tracks while SAMPLE is high and holds when it falls. Its input range is
+The sample-and-hold tracks while SAMPLE is high and holds when it falls. When SAMPLE rises,
+the follower's start draws about 120 nA from VOUT for some 0.3 us, which moves VOUT by up to
+10 mV until the follower has settled (no charge is lost from Cf), so read VOUT only at the end of
+a sample window or at least 0.5 us after SAMPLE rises. Its input range is
 VREF - 0.25 V to VREF + 1.0 V at every corner, and its gain (about 0.992) must be divided out;
 the trim measures it from a VREF step of -0.2 V with RST closed.
 

@@ -46,3 +46,16 @@ The first-cut circuit met its figures at every corner and at both crossings, sf 
 - **Pulse count by integration.** The benches count packets as PULSE integrated over a window, in full clocks at VDDL, so a pulse cut short shows as a fraction and fails the run instead of counting as a packet.
 
 ## Tolerances
+
+Every deck runs at reltol 1e-4 with a maximum step (`tran 2n ... 20n` in the channel decks).
+The tt decks of the sign-off run were run again in plain ngspice with reltol 1e-5, on the
+schematic:
+
+| figure | reltol 1e-4 | reltol 1e-5 | change | allowed |
+|---|---|---|---|---|
+| residue (`channel`, tt) | 220.897 mV | 220.810 mV | 0.09 mV | 0.3 mV |
+| residue error (`channel`, tt) | -0.548 mV | -0.545 mV | 0.003 mV | |
+| packet step (`step`, tt, 27 C) | 50.0792 mV | 50.0808 mV | 0.003% | 0.02% |
+
+The two reads of the settle check in `make trim CORNER=tt` (code 16, the second after TRIM moved
+from code 0) differed by 0.0003 LSB, against LSB/10.
