@@ -5,7 +5,6 @@ RATE_LINE = ".param vref=1.0 code=6554 p=10 npre=10 nb=2"
 TRIM_LINE = ".param trim=16 trim_prev=16"
 GROUPS = 4
 PACKETS = 16
-CLOCK_HZ = 10e6
 
 
 def read_names():

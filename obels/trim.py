@@ -150,8 +150,14 @@ class ChannelTrim:
         """The same code read again, after TRIM moves from the farther end code."""
         far = 0 if code > TOP // 2 else TOP
         reads = self.packet_reads(code, far, TRIM_TEMP)
-        again = packet.step_from_reads(reads, self.gain, channel="s")
-        return again
+        return packet.step_from_reads(reads, self.gain, channel="s")
+
+
+def report_out_of_range(error):
+    print(f"trim_code = {error.code}")
+    print(f"trim_step_mv = {error.step_mv:.4f}")
+    print(f"trim: {error}", file=sys.stderr)
+    return 1
 
 
 def run_bench():
@@ -175,10 +181,7 @@ def run_bench():
         reads = trim.packet_reads(result.code, result.code, temp)
         step = packet.step_from_reads(reads)
     except OutOfRange as error:
-        print(f"trim_code = {error.code}")
-        print(f"trim_step_mv = {error.step_mv:.4f}")
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+        return report_out_of_range(error)
     except (TrimError, SimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -197,10 +200,7 @@ def run_table(path):
         table = load_table(path)
         result = search(lambda code: table[code])
     except OutOfRange as error:
-        print(f"trim_code = {error.code}")
-        print(f"trim_step_mv = {error.step_mv:.4f}")
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+        return report_out_of_range(error)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,7 @@ The first-cut circuit met its figures at every corner and at both crossings, sf 
 
 - **PMOS switches that never turned on.** With their n-well at VDDA, the hv PMOS switches at D (1.0 V) see 2 V of source-to-body bias, and their threshold rose to 1.41 V at ss, -20 C, so a gate at 0 V passed 0.08 pA. The subtractor has no VSS port, so NMOS switches were not an option. M2 and M3 now sit in an n-well tied to D; then they pass 2.5 uA at 50 mV (20 kOhm) at ss, -20 C.
 - **DAC with no reference current.** The first netlist named the NMOS diode's gate NG, a node not tied to the IREF port, so every mirror was off and VGS1 sat at 3.1 V. The diode now hangs on IREF itself. A DC sweep in plain ngspice at tt then gave 80.2, 100.4 and 117.9 nA at codes 0, 16 and 31.
+- **A double step at the DAC's mid-scale.** The first bits were single devices of w = 0.5, 1, 2, 4 and 8 um. `make trim CORNER=tt` read 48.77 mV at code 15 and 50.08 mV at 16, a step of 2.6% where one LSB is 1.3%: the narrow devices carry less current per um, so the lower bits fell short of the MSB by a whole LSB, and near mid-scale the search could only land within 1.3% of 50 mV. A DC sweep in plain ngspice at tt gave 97.7 and 100.4 nA at codes 15 and 16. Every DAC device is now built of 0.5 um fingers (ng = 2^k for bit k, 62 for the fixed part, 77 for the diode); the same sweep gives an even 1.30 nA a code, 81.0 nA at code 0 and 121.4 nA at code 31.
 - **Unit current too small for strong inversion.** A 13 nA unit at Vov 0.5 V needs an L of several hundred um. The mirrors run near Vov 0.15 V with five L = 10 um devices in series (L = 50 um) and scale W per bit. By estimate (the kit's 7 mV um for hv NMOS and gm/I near 9/V) that leaves the DAC a share near 0.2%. The 30-sample run at tt gives 0.54 to 0.56% in all, over the stretch row's 0.5%; no run has yet split the total by block.
 
 ## Channel and logic
