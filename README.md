@@ -39,16 +39,16 @@ ss (3.0 V, -20 C, worst-case passives) and ff (3.6 V, 85 C, best-case passives).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| whole-channel residue error | +-5 mV | -0.55 mV | -0.78 mV | +0.42 mV | `signoff sim signoff/obels.toml channel --corner tt,ss,ff` |
+| whole-channel residue error | +-5 mV | -0.55 mV | -0.79 mV | +0.41 mV | `signoff sim signoff/obels.toml channel --corner tt,ss,ff` |
 | analog power at 3.3 V | 80 uW | 45.3 uW | (33.0 uW) | (63.2 uW) | the same runs |
-| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.07 / 50.08 / 50.07 mV | code 24: 49.95 / 49.98 / 50.00 mV | code 8: 49.81 / 49.86 / 49.89 mV | `signoff sim signoff/obels.toml step_trimmed --corner C` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.56 / 0.55 / 0.54% | | | `signoff sim signoff/obels.toml step --corner tt` |
+| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 15: 50.22 / 50.19 / 50.15 mV | code 22: 49.78 / 49.75 / 49.71 mV | code 7: 50.00 / 49.99 / 49.97 mV | `signoff sim signoff/obels.toml step_trimmed --corner C` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.59 / 0.58 / 0.58% | | | `signoff sim signoff/obels.toml step --corner tt` |
 | packet change 1 to 5 MHz | 0.5% | 0.003% | 0.002% | 0.017% | `signoff sim signoff/obels.toml rate --corner C` |
 | CTIA DC gain | 60 dB | 79.2 dB | 82.0 dB | 77.9 dB | `signoff sim signoff/obels.toml ctia_loop --corner C` |
 | CTIA phase margin | 60 deg | 84.6 deg | 84.4 deg | 84.8 deg | the same runs |
 | CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `signoff sim signoff/obels.toml ctia_startup --corner C` |
 | CTIA swing above VREF | 1.0 V at ss | 1.93 V | 1.71 V | 2.14 V | `signoff sim signoff/obels.toml ctia_swing --corner C` |
-| output noise, estimate | 700 uV (stretch) | 849 uV | 769 uV | 946 uV | `signoff sim signoff/obels.toml noise --corner C` |
+| output noise, estimate | 700 uV (stretch) | 850 uV | 770 uV | 947 uV | `signoff sim signoff/obels.toml noise --corner C` |
 | model against transistors | +-3 mV | not built | | | |
 | accumulator bench, slack and violations | 0 / 0 ns / 0 | not built | | | |
 

@@ -36,11 +36,11 @@ The first-cut circuit met its figures at every corner and at both crossings, sf 
 - **PMOS switches that never turned on.** With their n-well at VDDA, the hv PMOS switches at D (1.0 V) see 2 V of source-to-body bias, and their threshold rose to 1.41 V at ss, -20 C, so a gate at 0 V passed 0.08 pA. The subtractor has no VSS port, so NMOS switches were not an option. M2 and M3 now sit in an n-well tied to D; then they pass 2.5 uA at 50 mV (20 kOhm) at ss, -20 C.
 - **DAC with no reference current.** The first netlist named the NMOS diode's gate NG, a node not tied to the IREF port, so every mirror was off and VGS1 sat at 3.1 V. The diode now hangs on IREF itself. A DC sweep in plain ngspice at tt then gave 80.2, 100.4 and 117.9 nA at codes 0, 16 and 31.
 - **A double step at the DAC's mid-scale.** The first bits were single devices of w = 0.5, 1, 2, 4 and 8 um. `make trim CORNER=tt` read 48.77 mV at code 15 and 50.08 mV at 16, a step of 2.6% where one LSB is 1.3%: the narrow devices carry less current per um, so the lower bits fell short of the MSB by a whole LSB, and near mid-scale the search could only land within 1.3% of 50 mV. A DC sweep in plain ngspice at tt gave 97.7 and 100.4 nA at codes 15 and 16. Every DAC device is now built of 0.5 um fingers (ng = 2^k for bit k, 62 for the fixed part, 77 for the diode); the same sweep gives an even 1.30 nA a code, 81.0 nA at code 0 and 121.4 nA at code 31.
-- **Unit current too small for strong inversion.** A 13 nA unit at Vov 0.5 V needs an L of several hundred um. The mirrors run near Vov 0.15 V with five L = 10 um devices in series (L = 50 um) and scale W per bit. By estimate (the kit's 7 mV um for hv NMOS and gm/I near 9/V) that leaves the DAC a share near 0.2%. The 30-sample run at tt gives 0.54 to 0.56% in all, over the stretch row's 0.5%; no run has yet split the total by block.
+- **Unit current too small for strong inversion.** A 13 nA unit at Vov 0.5 V needs an L of several hundred um. The mirrors run near Vov 0.15 V with five L = 10 um devices in series (L = 50 um) and scale W per bit. By estimate (the kit's 7 mV um for hv NMOS and gm/I near 9/V) that leaves the DAC a share near 0.2%. The 30-sample run at tt gives 0.58 to 0.59% in all (0.54 to 0.56% before the DAC was built of fingers), over the stretch row's 0.5%; no run has yet split the total by block.
 
 ## Channel and logic
 
-- **Slope read during the S/H's start.** The first whole-channel run missed the residue by -55 mV at tt. The S/H window for the first step read began 0.1 us before the second slope read. The PMOS follower's start pulled about 120 nA through its gate capacitance from VOUT, IN moved 1.6 mV, and VOUT sat 10 mV high while the follower slewed, so the slope read 1.3% high. No S/H window now starts within 0.5 us before a VOUT read, and the error at tt is -0.55 mV.
+- **Slope read during the S/H's start.** The first whole-channel run missed the residue by -55 mV at tt. The S/H window for the first step read began 0.1 us before the second slope read. The PMOS follower's start pulled about 120 nA through its gate capacitance from VOUT, IN moved 1.6 mV, and VOUT sat 10 mV high while the follower slewed, so the slope read 1.3% high. No S/H window now starts within 0.5 us before a VOUT read, and the error at tt is -0.55 mV (`signoff run`, schematic).
 - **Packet widths jittered by the co-simulation.** The group steps of one run scattered by 0.35%. The accumulator's input bridge samples the clock only at the simulator's time points, so each clock edge reached the logic up to 0.25 ns late, and a PULSE width could be off by 1.5 ns. Each 1 ns clock edge is now built from two sources in series, with a corner just past its 50% point. A corner is always a time point, so every edge reaches the logic at the same instant. The group steps now agree within 3 uV.
 - **d_cosim does not survive a reset.** After `alterparam` and `reset`, the co-simulation came back with no ports (mismatched input counts 18/0), so one deck could not run both rates. The rate bench runs the step bench twice from Python, with the same seed, so a mismatch sample sees the same devices at both rates.
 - **S/H in the noise deck.** With the sample-and-hold in the .noise deck, the operating point of the noise analysis fell back to a transient start. The noise deck loads VOUT with the S/H's input capacitance (20 fF) instead; the S/H's own sampled noise is a kT/C term.
@@ -50,7 +50,7 @@ The first-cut circuit met its figures at every corner and at both crossings, sf 
 
 Every deck runs at reltol 1e-4 with a maximum step (`tran 2n ... 20n` in the channel decks).
 The tt decks of the sign-off run were run again in plain ngspice with reltol 1e-5, on the
-schematic:
+schematic, before the DAC's bits were built of fingers (that change moves M1's current by 1.5%):
 
 | figure | reltol 1e-4 | reltol 1e-5 | change | allowed |
 |---|---|---|---|---|
@@ -58,5 +58,5 @@ schematic:
 | residue error (`channel`, tt) | -0.548 mV | -0.545 mV | 0.003 mV | |
 | packet step (`step`, tt, 27 C) | 50.0792 mV | 50.0808 mV | 0.003% | 0.02% |
 
-The two reads of the settle check in `make trim CORNER=tt` (code 16, the second after TRIM moved
-from code 0) differed by 0.0003 LSB, against LSB/10.
+The two reads of the settle check in `make trim CORNER=tt` (code 15, the second after TRIM moved
+from code 31) differed by 0.0006 LSB (an LSB is 0.65 mV there), against LSB/10.
