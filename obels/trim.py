@@ -153,9 +153,13 @@ class ChannelTrim:
         return packet.step_from_reads(reads, self.gain, channel="s")
 
 
+def print_code(code, step_mv):
+    print(f"trim_code = {code}")
+    print(f"trim_step_mv = {step_mv:.4f}")
+
+
 def report_out_of_range(error):
-    print(f"trim_code = {error.code}")
-    print(f"trim_step_mv = {error.step_mv:.4f}")
+    print_code(error.code, error.step_mv)
     print(f"trim: {error}", file=sys.stderr)
     return 1
 
@@ -187,8 +191,7 @@ def run_bench():
         return 1
     record = session.folder / "trim_result.txt"
     record.write_text(f"code = {result.code}\nstep_mv = {result.step_mv:.4f}\n")
-    print(f"trim_code = {result.code}")
-    print(f"trim_step_mv = {result.step_mv:.4f}")
+    print_code(result.code, result.step_mv)
     print(f"trim_lsb_mv = {lsb_mv:.4f}")
     print(f"step_mv = {step:.4f}")
     return 0
@@ -204,8 +207,7 @@ def run_table(path):
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(f"trim_code = {result.code}")
-    print(f"trim_step_mv = {result.step_mv:.4f}")
+    print_code(result.code, result.step_mv)
     return 0
 
 
