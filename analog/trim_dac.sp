@@ -4,20 +4,21 @@
 * reference diode
 * Unit: one 0.5 um finger, five L = 10 um devices in series (L = 50 um), 13 nA near Vov 0.15 V.
 * Every device is built of unit fingers, so the bits keep their ratios where narrow-width
-* effects bend the current of a narrow device. The diode is 77 units, so code 0 gives
-* 62/77 = 0.81 x IREF and code 31 gives 93/77 = 1.21 x IREF.
-XMRA NRA IREF VSS VSS sg13_hv_nmos w=38.5u l=10u ng=77 ; 77 units
-XMRB NRB IREF NRA VSS sg13_hv_nmos w=38.5u l=10u ng=77
-XMRC NRC IREF NRB VSS sg13_hv_nmos w=38.5u l=10u ng=77
-XMRD NRD IREF NRC VSS sg13_hv_nmos w=38.5u l=10u ng=77
-XMRE IREF IREF NRD VSS sg13_hv_nmos w=38.5u l=10u ng=77
+* effects bend the current of a narrow device. The diode is 70 units and the fixed part 54,
+* so code 0 gives 54/70 = 0.771 x IREF and code 31 gives 85/70 = 1.214 x IREF, a range
+* centred on IREF with an LSB of 1.43%.
+XMRA NRA IREF VSS VSS sg13_hv_nmos w=35u l=10u ng=70 ; 70 units
+XMRB NRB IREF NRA VSS sg13_hv_nmos w=35u l=10u ng=70
+XMRC NRC IREF NRB VSS sg13_hv_nmos w=35u l=10u ng=70
+XMRD NRD IREF NRC VSS sg13_hv_nmos w=35u l=10u ng=70
+XMRE IREF IREF NRD VSS sg13_hv_nmos w=35u l=10u ng=70
 
 * fixed part
-XMFA NFA IREF VSS VSS sg13_hv_nmos w=31u l=10u ng=62 ; 62 units, always on
-XMFB NFB IREF NFA VSS sg13_hv_nmos w=31u l=10u ng=62
-XMFC NFC IREF NFB VSS sg13_hv_nmos w=31u l=10u ng=62
-XMFD NFD IREF NFC VSS sg13_hv_nmos w=31u l=10u ng=62
-XMFE VGS1 IREF NFD VSS sg13_hv_nmos w=31u l=10u ng=62
+XMFA NFA IREF VSS VSS sg13_hv_nmos w=27u l=10u ng=54 ; 54 units, always on
+XMFB NFB IREF NFA VSS sg13_hv_nmos w=27u l=10u ng=54
+XMFC NFC IREF NFB VSS sg13_hv_nmos w=27u l=10u ng=54
+XMFD NFD IREF NFC VSS sg13_hv_nmos w=27u l=10u ng=54
+XMFE VGS1 IREF NFD VSS sg13_hv_nmos w=27u l=10u ng=54
 
 * bit 4
 XM4A N4A IREF VSS VSS sg13_hv_nmos w=8u l=10u ng=16 ; 16 units
@@ -58,17 +59,6 @@ XM0C N0C IREF N0B VSS sg13_hv_nmos w=0.5u l=10u
 XM0D N0D IREF N0C VSS sg13_hv_nmos w=0.5u l=10u
 XM0E N0E IREF N0D VSS sg13_hv_nmos w=0.5u l=10u
 XS0 VGS1 T0 N0E VSS sg13_hv_nmos w=1u l=0.5u
-
-* mirror reference for M1
-* Ten fingers of M1's own stack unit (w = 1.5 um each), so M1 carries a tenth of the DAC current.
-XMPA NPA VGS1 VDDA VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPB NPB VGS1 NPA VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPC NPC VGS1 NPB VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPD NPD VGS1 NPC VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPE NPE VGS1 NPD VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPF NPF VGS1 NPE VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPG NPG VGS1 NPF VDDA sg13_hv_pmos w=15u l=10u ng=10
-XMPH VGS1 VGS1 NPG VDDA sg13_hv_pmos w=15u l=10u ng=10
 
 * wires
 Cw_NG IREF VSS 10f ; wire estimate
