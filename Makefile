@@ -2,13 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/obels.toml
 CORNER ?= tt
 VVP := build/rtl/pfm_accumulator.vvp
 TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 
-.PHONY: all rtl typical trim corners test unit clean
+.PHONY: all rtl gds layout typical trim corners test unit clean
 
 all: rtl
 
@@ -18,6 +19,16 @@ rtl: $(VVP)
 $(VVP): rtl/pfm_accumulator.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# draw the subtractor, the DAC array and the level shifter into build/gds
+gds:
+	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
+
+# draw the core, then DRC, LVS, extraction and the one row of each drawn cell
+layout: gds
+	$(SIGNOFF) run signoff/subtractor.toml
+	$(SIGNOFF) run signoff/trim_dac.toml
+	$(SIGNOFF) run signoff/level_shifter.toml
 
 # whole channel at tt: residue, its expected value and the error
 typical: rtl

@@ -24,10 +24,4 @@ Xdrv_ph_p PH ph_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ; switch-off edge
 Xdrv_ph_n PH ph_n VSS VSS sg13_hv_nmos w=0.3u l=2u ; switch-on edge
 Xdrv_phb_p PHB phb_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
 Xdrv_phb_n PHB phb_n VSS VSS sg13_hv_nmos w=0.3u l=2u
-
-* wires
-Cw_pulse_inv pulse_inv VSS 0.5f ; wire estimate
-Cw_pulse_buf pulse_buf VSS 0.5f ; wire estimate
-Cw_ph_n ph_n VSS 1f ; wire estimate
-Cw_phb_n phb_n VSS 1f ; wire estimate
 .ends level_shifter

@@ -29,8 +29,4 @@ XM1H D VGS1 N7 VDDA sg13_hv_pmos w=1.5u l=10u ; drain D held at VREF by M2 or M3
 * an hv PMOS off at 1.0 V. A low gate turns each one on.
 XM2 IN PHB D D sg13_hv_pmos w=1u l=0.5u ; pulse switch, on while PHB is low
 XM3 VB PH D D sg13_hv_pmos w=1u l=0.5u ; steering switch, on between pulses
-
-* wires
-Cw_D D 0 2f ; wire estimate
-Cw_VGS1 VGS1 0 5f ; wire estimate
 .ends subtractor

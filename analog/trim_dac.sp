@@ -59,8 +59,4 @@ XM0C N0C IREF N0B VSS sg13_hv_nmos w=0.5u l=10u
 XM0D N0D IREF N0C VSS sg13_hv_nmos w=0.5u l=10u
 XM0E N0E IREF N0D VSS sg13_hv_nmos w=0.5u l=10u
 XS0 VGS1 T0 N0E VSS sg13_hv_nmos w=1u l=0.5u
-
-* wires
-Cw_NG IREF VSS 10f ; wire estimate
-Cw_VGS1 VGS1 VSS 20f ; wire estimate
 .ends trim_dac

@@ -1,0 +1,75 @@
+"""Tests of the finger merge of extracted netlists."""
+
+import pytest
+
+from layout.merge_fingers import MergeError, merge, number
+
+FINGERS = """\
+* pair, extracted by Magic
+.subckt pair D G S
+X0 D G S S sg13_hv_nmos ad=0.17p pd=1.68u as=0.2p ps=1.7u w=0.5u l=10u pre_layout=0
+X1 S G D S sg13_hv_nmos ad=0.3p pd=2u as=0.17p ps=1.68u w=0.5u l=10u pre_layout=0
+X2 D G N1 S sg13_hv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=10u pre_layout=0
+X3 D G S S sg13_hv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=5u pre_layout=0
+Cw0 D G 1.0885e-16
+.ends pair
+""".splitlines()
+
+
+def devices(lines):
+    return [line.split() for line in lines if line.startswith("X")]
+
+
+def params(fields):
+    return dict(item.split("=") for item in fields[6:])
+
+
+def test_parallel_fingers_become_one_device():
+    merged, count = merge(FINGERS)
+    assert count == 3
+    first = devices(merged)[0]
+    assert first[:6] == ["X0", "D", "G", "S", "S", "sg13_hv_nmos"]
+    values = params(first)
+    assert number(values["w"]) == pytest.approx(1e-6)
+    assert values["ng"] == "2"
+    assert values["l"] == "10u"
+
+
+def test_swapped_finger_adds_its_areas_to_the_right_end():
+    merged, _ = merge(FINGERS)
+    values = params(devices(merged)[0])
+    # X1 is drawn source-first: its as belongs to the group's drain
+    assert number(values["ad"]) == pytest.approx(0.17e-12 + 0.17e-12)
+    assert number(values["as"]) == pytest.approx(0.2e-12 + 0.3e-12)
+    assert number(values["ps"]) == pytest.approx(1.7e-6 + 2e-6)
+
+
+def test_other_nodes_and_lengths_stay_apart():
+    merged, _ = merge(FINGERS)
+    names = [fields[0] for fields in devices(merged)]
+    assert names == ["X0", "X2", "X3"]
+
+
+def test_capacitors_are_kept():
+    merged, _ = merge(FINGERS)
+    assert "Cw0 D G 1.0885e-16" in merged
+
+
+def test_garbled_device_fails():
+    with pytest.raises(MergeError):
+        merge(["X0 D G S sg13_hv_nmos w=0.5u"])
+
+
+def test_device_with_m_fails():
+    with pytest.raises(MergeError):
+        merge(["X0 D G S S sg13_hv_nmos w=0.5u l=10u m=2"])
+
+
+def test_continuation_line_fails():
+    with pytest.raises(MergeError):
+        merge(["X0 D G S S sg13_hv_nmos w=0.5u", "+ l=10u"])
+
+
+def test_bad_number_fails():
+    with pytest.raises(MergeError):
+        number("0.5x")
