@@ -60,3 +60,24 @@ schematic, before the DAC's bits were built of fingers (that change moves M1's c
 
 The two reads of the settle check in `make trim CORNER=tt` (code 15, the second after TRIM moved
 from code 31) differed by 0.0006 LSB (an LSB is 0.65 mV there), against LSB/10.
+
+## Packet against the supply (edge charge)
+
+At each switch edge the subtractor's D node jumps from 1.00 V to about 1.67 V for some 3 ns
+(`signoff sim signoff/subtractor.toml subtractor --corner tt` prints `d_peak_v = 1.6698`),
+because PH's full-swing edge couples through M3 while both switches are off. That charge reaches
+IN with every packet and scales with VDDA, while the trim runs at one supply. The production
+trim was run at 27 C at each corner's own supply, and the dark step bench then ran with the
+code it found at both supply ends, on the schematic (`signoff sim signoff/obels.toml step
+--corner C --samples 0 --at temp=27 --at vdd=... --at trim=CODE`):
+
+| corner | trim supply | code | step at trim supply | other end | step there | change |
+|---|---|---|---|---|---|---|
+| tt | 3.3 V | 16 | 50.187 mV | 3.0 V / 3.6 V | 50.133 / 50.246 mV | -0.11% / +0.12% |
+| ss | 3.0 V | 23 | 50.172 mV | 3.6 V | 50.288 mV | +0.23% |
+| ff | 3.6 V | 9 | 50.219 mV | 3.0 V | 50.084 mV | -0.27% |
+
+The largest change, 0.27% at ff, is inside the 0.5% that would call for cutting the edge charge
+at its cause, so the switches were left as they are. The trim codes came from `signoff sim
+signoff/obels.toml step_trimmed --corner C --at temp=27` (tt 16 at 50.19 mV, ss 23 at 50.16 mV,
+ff 9 at 50.21 mV), after the DAC was resized to a diode of 70 units and a fixed part of 54.
