@@ -29,7 +29,7 @@ gds:
 # extract each drawn cell and merge its parallel fingers into the schematic's devices
 extracted: gds
 	@for cell in $(DRAWN); do \
-		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 

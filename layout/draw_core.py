@@ -1,4 +1,4 @@
-# Subtractor and level shifter layout
+# Core layout: subtractor, trim DAC and level shifter
 
 import os
 import sys
@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0),
     "m1": (8, 0), "m1pin": (8, 2), "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2),
-    "nwell": (31, 0), "tgo": (44, 0),
+    "nwell": (31, 0), "nbl": (32, 0), "tgo": (44, 0),
 }
 
 
@@ -23,11 +23,14 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(li).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def place(top, name, params, x, y, mirror=False):
-    """Place one kit PCell with its origin at (x, y); mirror flips it about the y axis."""
-    cell = top.layout().create_cell(name, "SG13_dev", params)
+def pcell(ly, name, params):
+    """One kit PCell; the kit's w is the width of all fingers together."""
+    return ly.create_cell(name, "SG13_dev", params)
+
+
+def place(top, cell, x, y, mirror=False):
+    """Place a cell with its origin at (x, y); mirror flips it about the y axis."""
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(2 if mirror else 0, mirror, x, y)))
-    return cell
 
 
 def wire(cell, layer, x1, y1, x2, y2, w):
@@ -38,12 +41,13 @@ def wire(cell, layer, x1, y1, x2, y2, w):
         box(cell, layer, x1, y1 - w / 2, x2, y2 + w / 2)
 
 
-def via1(cell, x, y, m1=True):
-    """Via1 with its Metal2 pad; m1=False where drawn Metal1 already encloses it."""
+def via1(cell, x, y, m1=True, m2=True):
+    """Via1 with its pads; leave out a pad where a drawn wire already encloses the via."""
     box(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     if m1:
         box(cell, "m1", x - 0.145, y - 0.195, x + 0.145, y + 0.195)
-    box(cell, "m2", x - 0.15, y - 0.245, x + 0.15, y + 0.245)
+    if m2:
+        box(cell, "m2", x - 0.15, y - 0.245, x + 0.15, y + 0.245)
 
 
 def polycon(cell, x, y):
@@ -52,11 +56,45 @@ def polycon(cell, x, y):
     box(cell, "m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
 
-def port(cell, layer, text, x1, y1, x2, y2):
-    li = cell.layout().layer(*LAYERS[layer])
+def port(cell, metal, text, x1, y1, x2, y2, draw=True):
+    """The port's pin shape and label, on its metal; draw=False where the metal is drawn."""
+    if draw:
+        box(cell, metal, x1, y1, x2, y2)
+    li = cell.layout().layer(*LAYERS[metal + "pin"])
     b = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     cell.shapes(li).insert(b)
     cell.shapes(li).insert(db.DText(text, db.DTrans(b.center().x, b.center().y)))
+
+
+def polycons(cell, x1, x2, y):
+    """A row of poly contacts centred on y between x1 and x2, pitch 0.4 um."""
+    n = int((x2 - x1 - 0.16) / 0.4) + 1
+    x0 = (x1 + x2) / 2 - (n - 1) * 0.2
+    for i in range(n):
+        x = x0 + 0.4 * i
+        box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def ring(ly, top, name, x0, x1, y0, y1):
+    """Ring of 1 um tap bars whose left, right, bottom and top bars start at x0, x1, y0, y1.
+
+    The end bars stop 0.3 um short of the side bars; Metal1, implant and well close the corners.
+    """
+    h = y1 + 1.0 - y0
+    wide = x1 - x0 - 1.6
+    side = pcell(ly, name, {"w": "1u", "l": "%.3fu" % h})
+    end = pcell(ly, name, {"w": "%.3fu" % wide, "l": "1u"})
+    place(top, side, x0, y0)
+    place(top, side, x1, y0)
+    place(top, end, x0 + 1.3, y0)
+    place(top, end, x0 + 1.3, y1)
+    fills = [("m1", 0.08)] + ([("psd", -0.03)] if name == "ptap1" else [("nwell", -0.24), ("nbl", -0.24)])
+    for layer, d in fills:
+        for a, b, c, e in ((x0, y0, x0 + 1, y1 + 1), (x1, y0, x1 + 1, y1 + 1),
+                           (x0, y0, x1 + 1, y0 + 1), (x0, y1, x1 + 1, y1 + 1)):
+            box(top, layer, a + d, b + d, c - d, e - d)
+
+
 
 
 # subtractor
@@ -76,7 +114,7 @@ def subtractor(ly):
 
     # rows of eight series gates
     for yr in ys:
-        place(top, "pmosHV", {"w": "12u", "l": "10u", "ng": 8}, 0, yr)
+        place(top, pcell(ly, "pmosHV", {"w": "12u", "l": "10u", "ng": 8}), 0, yr)
     box(top, "psd", -0.18, ys[0] - 0.4, wr + 0.18, ys[-1] + hr + 0.4)
 
     # VGS1 gates: one poly column a gate position, contacted in both dummy gaps
@@ -103,7 +141,7 @@ def subtractor(ly):
             for x in (g + 2.5, g + 7.5):
                 polycon(top, x, yr + s * 0.27)
         box(top, "m1", xc[0] - 0.08, yr - s * 0.05, xc[8] + 0.08, yr + s * 0.7)
-        place(top, "ntap1", {"w": "83.34u", "l": "1u"}, 0, yr + s * 0.6 - (1.0 if s < 0 else 0))
+        place(top, pcell(ly, "ntap1", {"w": "83.34u", "l": "1u"}), 0, yr + s * 0.6 - (1.0 if s < 0 else 0))
     box(top, "m1", -0.3, ys[0] - 0.7, xc[0] + 0.08, ys[-1] + hr + 0.7)
     y_nw0, y_nw1 = ys[0] - 1.6 - 0.7, ys[-1] + hr + 1.6 + 0.7
     for lay in ("nwell", "tgo"):
@@ -112,8 +150,8 @@ def subtractor(ly):
     # switches M2 (IN, PHB) and M3 (VB, PH) sharing drain D, in a well tied to D
     ym = ys[6]
     sx, sy = wr + 0.7 + 4.0 + 0.7, ym + 1.6
-    place(top, "pmosHV", {"w": "2u", "l": "0.5u", "ng": 2}, sx, sy)
-    place(top, "ntap1", {"w": "2u", "l": "1u"}, sx + 0.03, ym - 0.5)
+    place(top, pcell(ly, "pmosHV", {"w": "2u", "l": "0.5u", "ng": 2}), sx, sy)
+    place(top, pcell(ly, "ntap1", {"w": "2u", "l": "1u"}), sx + 0.03, ym - 0.5)
     box(top, "m1", xc[8] - 0.08, ym - 0.1, sx + 1.0, ym + 0.4)
     box(top, "m1", sx + 0.95, ym + 0.4, sx + 1.11, sy)
     for g in (0.34, 1.22):
@@ -124,12 +162,145 @@ def subtractor(ly):
         box(top, lay, sx - 0.7, ym - 0.5 - 0.7, sx + 2.06 + 0.7, sy + 1.0 + 0.7)
 
     # ports
-    port(top, "m1pin", "VDDA", 2.0, ys[0] - 1.5, 6.0, ys[0] - 0.7)
-    port(top, "m2pin", "VGS1", xc[8] - 0.15, ys[3], xc[8] + 0.15, ys[3] + hr)
-    port(top, "m1pin", "IN", sx + 0.07, sy, sx + 0.23, sy + 1.0)
-    port(top, "m1pin", "VB", sx + 1.83, sy, sx + 1.99, sy + 1.0)
-    port(top, "m1pin", "PHB", sx + 0.46, sy + 1.18, sx + 0.72, sy + 1.6)
-    port(top, "m1pin", "PH", sx + 1.34, sy + 1.18, sx + 1.6, sy + 1.6)
+    port(top, "m1", "VDDA", 2.0, ys[0] - 1.5, 6.0, ys[0] - 0.7, draw=False)
+    port(top, "m2", "VGS1", xc[8] - 0.15, ys[3], xc[8] + 0.15, ys[3] + hr, draw=False)
+    port(top, "m1", "IN", sx + 0.07, sy, sx + 0.23, sy + 1.0, draw=False)
+    port(top, "m1", "VB", sx + 1.83, sy, sx + 1.99, sy + 1.0, draw=False)
+    port(top, "m1", "PHB", sx + 0.46, sy + 1.18, sx + 0.72, sy + 1.6, draw=False)
+    port(top, "m1", "PH", sx + 1.34, sy + 1.18, sx + 1.6, sy + 1.6, draw=False)
+    return top
+
+
+# trim DAC
+
+OWNERS = {"R": 70, "F": 54, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+
+
+def row_order():
+    """Rows bottom to top: bit 0 on the axis, each other owner half above and half below.
+
+    Each half is filled by the owner whose share is most behind, so the owners interleave.
+    """
+    half = {o: n // 2 for o, n in OWNERS.items() if o != "0"}
+    total = sum(half.values())
+    placed = {o: 0 for o in half}
+    seq = []
+    for t in range(total):
+        o = max(half, key=lambda o: (t + 0.5) * half[o] / total - placed[o])
+        placed[o] += 1
+        seq.append(o)
+    return seq[::-1] + ["0"] + seq
+
+
+def trim_dac(ly):
+    top = ly.create_cell("trim_dac")
+    rows = row_order()
+    pitch, fp = 0.75, 10.38                        # Gat.b1 sets the row pitch, not Act.b
+    xs = [0.07 + fp * k for k in range(6)]          # left edges of the diffusion strips
+    gx = [0.34 + fp * k for k in range(5)]          # left edges of the five gates
+    top_y = (len(rows) - 1) * pitch + 0.5
+    ybot, ytop = -1.4, top_y + 0.9                  # dummy rows
+    inner = ["R", "F", "4", "3", "2", "1"]          # bit 0 has one row: no inner buses
+    nets_e = ["VGS1", "IREF", "N4E", "N3E", "N2E", "N1E", "N0E"]
+    e_net = {"R": "IREF", "F": "VGS1", "4": "N4E", "3": "N3E", "2": "N2E", "1": "N1E", "0": "N0E"}
+
+    def bus_x(k, j):
+        return xs[k] - 0.6 - 0.5 * j
+
+    # rows of five series gates, dummies at both ends
+    unit = pcell(ly, "nmosHV", {"w": "2.5u", "l": "10u", "ng": 5})
+    for r in range(len(rows)):
+        place(top, unit, 0, r * pitch)
+    for yd in (ybot, ytop):
+        place(top, unit, 0, yd)
+    box(top, "tgo", -0.27, ybot - 0.86, 52.47, ytop + 1.36)
+
+    # IREF gates
+    # The PCells' poly overlaps from row to row, so each gate position is one column,
+    # contacted below and above the mirrors.
+    for g in gx:
+        box(top, "poly", g, -0.52, g + 10.0, 0)
+        box(top, "poly", g, top_y, g + 10.0, top_y + 0.52)
+        polycons(top, g + 0.25, g + 9.75, -0.37)
+        polycons(top, g + 0.25, g + 9.75, top_y + 0.37)
+    for y in (-0.37, top_y + 0.37):
+        wire(top, "m1", 0.5, y, gx[4] + 10.0, y, 0.26)
+        via1(top, bus_x(5, 1), y, m1=False, m2=False)
+    port(top, "m1", "IREF", 0.5, -0.5, 4.0, -0.24)
+
+    # dummies: every diffusion and the gate on VSS
+    for yd, yc in ((ybot, ybot - 0.37), (ytop, ytop + 0.87)):
+        for g in gx:
+            if yc < yd:
+                box(top, "poly", g, yc - 0.15, g + 10.0, yd)
+            else:
+                box(top, "poly", g, yd + 0.5, g + 10.0, yc + 0.15)
+            polycons(top, g + 0.25, g + 9.75, yc)
+        box(top, "m1", -1.52, min(yd, yc - 0.13), 53.92, max(yd + 0.5, yc + 0.13))
+
+    # jogs and Via1 from each strip to its owner's bus
+    span = {}
+    for r, o in enumerate(rows):
+        y = r * pitch + 0.25
+        for k in range(1, 6):
+            if k < 5 and o == "0":
+                # an unwired strip alone is under the minimum Metal1 area
+                wire(top, "m1", xs[k] - 0.3, y, xs[k] + 0.16, y, 0.26)
+                continue
+            j = nets_e.index(e_net[o]) if k == 5 else inner.index(o)
+            x = bus_x(k, j)
+            wire(top, "m1", x - 0.145, y, xs[k] + 0.16, y, 0.26)
+            via1(top, x, y, m1=False, m2=False)
+            lo, hi = span.get((k, j), (y, y))
+            span[(k, j)] = (min(lo, y), max(hi, y))
+
+    # inner-node buses on Metal2, one per owner and diffusion
+    for (k, j), (lo, hi) in span.items():
+        if k < 5:
+            wire(top, "m2", bus_x(k, j), lo - 0.145, bus_x(k, j), hi + 0.145, 0.26)
+
+    # bit switches above the array
+    # The bit buses fan out to them on Metal2: a bus further left turns lower and feeds a
+    # switch further left, so no two cross.
+    ysw = ytop + 4.2
+    fan0 = ytop + 1.4
+    sw = pcell(ly, "nmosHV", {"w": "1u", "l": "0.5u", "ng": 1})
+    xsw = [36.0 + 2.5 * b for b in range(5)]
+    for b in range(5):
+        x = xsw[b]
+        place(top, sw, x, ysw)
+        j = nets_e.index("N%dE" % b)
+        yf = fan0 + 0.5 * (6 - j)
+        lo, _ = span[(5, j)]
+        wire(top, "m2", bus_x(5, j), lo - 0.145, bus_x(5, j), yf + 0.13, 0.26)
+        wire(top, "m2", x + 0.05, yf, bus_x(5, j) + 0.13, yf, 0.26)
+        wire(top, "m2", x + 0.15, yf - 0.13, x + 0.15, ysw + 0.645, 0.2)
+        box(top, "m1", x + 0.045, ysw + 0.355, x + 0.255, ysw + 0.645)
+        via1(top, x + 0.15, ysw + 0.5, m1=False, m2=False)
+        box(top, "m1", x + 0.925, ysw + 0.355, x + 1.135, ysw + 0.645)
+        via1(top, x + 1.03, ysw + 0.5, m1=False, m2=False)
+        wire(top, "m2", x + 1.03, ysw + 0.305, x + 1.03, ysw + 1.66, 0.2)
+        box(top, "poly", x + 0.34, ysw - 0.47, x + 0.84, ysw)
+        box(top, "cont", x + 0.51, ysw - 0.40, x + 0.67, ysw - 0.24)
+        port(top, "m1", "T%d" % b, x + 0.34, ysw - 0.45, x + 0.84, ysw - 0.19)
+    box(top, "tgo", xsw[0] - 0.27, ysw - 0.81, xsw[4] + 1.45, ysw + 1.52)
+
+    # VGS1 and IREF buses, VGS1 line over the switch drains
+    lo, _ = span[(5, 0)]
+    wire(top, "m2", bus_x(5, 0), lo - 0.145, bus_x(5, 0), ysw + 1.66, 0.26)
+    port(top, "m2", "VGS1", xsw[0] + 0.93, ysw + 1.40, bus_x(5, 0) + 0.13, ysw + 1.66)
+    wire(top, "m2", bus_x(5, 1), -0.52, bus_x(5, 1), top_y + 0.52, 0.26)
+
+    # substrate ring on VSS, and the sources' rail
+    x0, x1, y0, y1 = -1.6, 53.0, ybot - 2.2, ysw + 1.9
+    ring(ly, top, "ptap1", x0, x1, y0, y1)
+    box(top, "m1", -1.52, y0 + 0.08, 0.23, y1 + 0.92)
+    port(top, "m1", "VSS", x0 + 0.08, y0 + 0.08, x1 + 0.92, y0 + 0.92)
+
+    # n-well guard ring on VDDA
+    x0, x1, y0, y1 = x0 - 2.24, x1 + 2.24, y0 - 2.24, y1 + 2.24
+    ring(ly, top, "ntap1", x0, x1, y0, y1)
+    port(top, "m1", "VDDA", x0 + 0.08, y0 + 0.08, x1 + 0.92, y0 + 0.92)
     return top
 
 
@@ -145,7 +316,7 @@ def level_shifter(ly):
             box(top, lay, s * u1, y1, s * u2, y2)
 
         def dev(name, w, l, u0, y0):
-            place(top, name, {"w": w, "l": l, "ng": 1}, s * u0, y0, mirror=s < 0)
+            place(top, pcell(ly, name, {"w": w, "l": l, "ng": 1}), s * u0, y0, mirror=s < 0)
 
         # lv inverter (inv2 at the left, inv1 at the right)
         dev("nmos", "0.5u", "0.13u", 0.905, -1.5)
@@ -186,11 +357,12 @@ def level_shifter(ly):
         b("m1", 4.45, yn + 0.57, 4.61, yp)
 
     # ph_n to the PHB side's load gate and phb_n back, one Metal2 track each
+    # Both gate risers start at the lower track, so each net crosses the other once.
     for s, t in ((-1, t_ab), (1, t_ba)):
         via1(top, s * 4.53, t)
         via1(top, -s * 1.6, t)
         wire(top, "m2", s * 4.53, t, -s * 1.6, t, 0.3)
-        box(top, "m1", -s * 1.45, t - 0.195, -s * 1.75, yp - 0.1)
+        box(top, "m1", -s * 1.45, t_ab - 0.195, -s * 1.75, yp - 0.1)
 
     # pulse_inv from inv1 at the right to inv2 at the left
     via1(top, 1.565, -2.7)
@@ -199,38 +371,45 @@ def level_shifter(ly):
     wire(top, "m2", -0.75, -2.7, -0.75, -1.85, 0.3)
 
     # rails: VSS ptap in the middle, VDDA ntap on top, VDDL ntap at the bottom
-    place(top, "ptap1", {"w": "16u", "l": "1u"}, -8.0, -0.5)
-    place(top, "ntap1", {"w": "14u", "l": "1u"}, -7.0, 7.0)
-    place(top, "ntap1", {"w": "4u", "l": "1u"}, -2.0, -4.7)
+    place(top, pcell(ly, "ptap1", {"w": "16u", "l": "1u"}), -8.0, -0.5)
+    place(top, pcell(ly, "ntap1", {"w": "14u", "l": "1u"}), -7.0, 7.0)
+    place(top, pcell(ly, "ntap1", {"w": "4u", "l": "1u"}), -2.0, -4.7)
     box(top, "nwell", -7.8, yp - 0.62, 7.8, 8.7)
     box(top, "tgo", -8.4, yn - 0.52, 8.4, 8.7)
     box(top, "nwell", -2.4, -5.0, 2.4, -1.85)
 
     # ports
-    port(top, "m1pin", "VSS", -7.0, -0.4, -5.0, 0.4)
-    port(top, "m1pin", "VDDA", -6.0, 7.1, -4.0, 7.9)
-    port(top, "m1pin", "VDDL", -1.5, -4.6, -0.5, -3.8)
-    port(top, "m1pin", "PULSE", 0.55, -1.98, 1.0, -1.72)
-    port(top, "m1pin", "PH", -7.01, yn + 0.5, -6.85, yp - 0.5)
-    port(top, "m1pin", "PHB", 6.85, yn + 0.5, 7.01, yp - 0.5)
+    port(top, "m1", "VSS", -7.0, -0.4, -5.0, 0.4, draw=False)
+    port(top, "m1", "VDDA", -6.0, 7.1, -4.0, 7.9, draw=False)
+    port(top, "m1", "VDDL", -1.5, -4.6, -0.5, -3.8, draw=False)
+    port(top, "m1", "PULSE", 0.55, -1.98, 1.0, -1.72, draw=False)
+    port(top, "m1", "PH", -7.01, yn + 0.5, -6.85, yp - 0.5, draw=False)
+    port(top, "m1", "PHB", 6.85, yn + 0.5, 7.01, yp - 0.5, draw=False)
     return top
 
 
-def snapshot(gds, png, width=600):
-    """PNG of a drawn cell with the kit's layer colours."""
+def snapshot(gds, png, size=600):
+    """PNG of a drawn cell with the kit's layer colours, its longer side size pixels."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, False)
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if (lp.source_layer, lp.source_datatype) in ((44, 0), (51, 0), (63, 0), (14, 0), (5, 2)):
+            lp.visible = False
+        it.next()
     view.max_hier()
     view.zoom_fit()
     bbox = view.active_cellview().cell.dbbox()
-    view.save_image(png, width, int(width * bbox.height() / bbox.width()) + 20)
+    scale = size / max(bbox.width(), bbox.height())
+    view.save_image(png, int(bbox.width() * scale) + 20, int(bbox.height() * scale) + 20)
 
 
 def main(out, png_dir=None):
     os.makedirs(out, exist_ok=True)
-    for draw in (subtractor, level_shifter):
+    for draw in (subtractor, trim_dac, level_shifter):
         ly = db.Layout()
         ly.dbu = 0.001
         top = draw(ly)

@@ -4,7 +4,8 @@ Magic lists every drawn finger as a device of its own. Fingers with the same mod
 gate, body and channel nodes (in either orientation) are one device of the schematic's `ng`
 form: they become one device with the summed width, junction areas and perimeters, and `ng`
 set to the number of fingers. `m` is never used, since copies made with `m` share one
-mismatch draw. Every other line, the parasitic capacitors among them, is kept as it is.
+mismatch draw. A dummy, whose four terminals are one net, is dropped as LVS drops it. Every
+other line, the parasitic capacitors among them, is kept as it is.
 """
 
 import re
@@ -56,6 +57,8 @@ def merge(lines):
             out.append(line.rstrip("\n"))
             continue
         name, drain, gate, source, body, model, params = device
+        if drain == gate == source == body:
+            continue
         ends = tuple(sorted((drain, source)))
         key = (model, gate, body, ends, number(params["l"]))
         if key not in groups:

@@ -11,6 +11,7 @@ X0 D G S S sg13_hv_nmos ad=0.17p pd=1.68u as=0.2p ps=1.7u w=0.5u l=10u pre_layou
 X1 S G D S sg13_hv_nmos ad=0.3p pd=2u as=0.17p ps=1.68u w=0.5u l=10u pre_layout=0
 X2 D G N1 S sg13_hv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=10u pre_layout=0
 X3 D G S S sg13_hv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=5u pre_layout=0
+X4 S S S S sg13_hv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=10u pre_layout=0
 Cw0 D G 1.0885e-16
 .ends pair
 """.splitlines()
@@ -48,6 +49,12 @@ def test_other_nodes_and_lengths_stay_apart():
     merged, _ = merge(FINGERS)
     names = [fields[0] for fields in devices(merged)]
     assert names == ["X0", "X2", "X3"]
+
+
+def test_dummy_is_dropped():
+    merged, count = merge(FINGERS)
+    assert not any(line.startswith("X4") for line in merged)
+    assert count == 3
 
 
 def test_capacitors_are_kept():
