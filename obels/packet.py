@@ -1,7 +1,7 @@
 """Dark packet reads: four groups of four packets, each from reset (benches/step.sp)."""
 
 STEP_BENCH = "benches/step.sp"
-RATE_LINE = ".param vref=1.0 code=6554 p=10 npre=10 nb=2"
+RATE_LINE = ".param vref=1.0 code=6554 p=10 npre=1 nb=1"
 TRIM_LINE = ".param trim=16 trim_prev=16"
 GROUPS = 4
 PACKETS = 16

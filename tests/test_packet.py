@@ -31,7 +31,7 @@ def test_missing_group_fails():
 
 def test_rate_line_replaces_the_bench_line():
     assert packet.rate_line(32768, 2, 50, 50) == ".param vref=1.0 code=32768 p=2 npre=50 nb=50"
-    assert packet.RATE_LINE == packet.rate_line(6554, 10, 10, 2)
+    assert packet.RATE_LINE == packet.rate_line(6554, 10, 1, 1)
 
 
 @pytest.mark.parametrize("p1, p5", [(50.0, 50.1), (50.1, 50.0)])
