@@ -6,11 +6,11 @@ VIN IN 0 1.0
 VB VB 0 1.0
 IDAC VGS1 0 1u
 
-* switch gates with the level shifter's edges at tt
-* The switch-off edge rises in 0.3 ns, 0.5 ns after the pulse edge, and the switch-on edge
-* falls in 1.3 ns, 3.0 ns after it. Twelve pulses at 1 MHz from 1 us, then forty at 5 MHz
+* switch gates with the extracted level shifter's edges at tt
+* The switch-off edge rises in 0.3 ns, 0.55 ns after the pulse edge, and the switch-on edge
+* falls in 1.4 ns, 3.35 ns after it. Twelve pulses at 1 MHz from 1 us, then forty at 5 MHz
 * from 13 us, each source pair in series.
-.param tr=0.3n tf=1.3n doff=0.5n don=3.0n
+.param tr=0.3n tf=1.4n doff=0.55n don=3.35n
 .param ph_width={100n+don-doff-tr} phb_width={100n+doff-don-tf}
 VPH1 PHS PHM PULSE(0 {vdd} {1u+doff} {tr} {tf} {ph_width} 1u 12)
 VPH5 PHM 0 PULSE(0 {vdd} {13u+doff} {tr} {tf} {ph_width} 200n 40)

@@ -28,3 +28,23 @@ of results and in the design notes.
 | R2-2 | the 10 ms frame with twenty 0.2% steps is undefined and would overrun the integrator, while a linear model still passes | medium | define the frame's background, code, steps and resets so that VOUT stays in range; the model gets the measured output limits and reports a clipped frame | the model and its tests | not built yet; listed as pending |
 | R2-3 | stopping the pulses with RST_N cuts the 76th packet, which still counts | high | CODE goes to 0 synchronously and the pulse in flight runs its full clock; RST_N is kept for the reset phase | `channel` stops CODE at 64.5 us, inside the 76th pulse (64.45 to 64.55 us), and fails on a fractional pulse count | fixed |
 | R2-4 | the rate bench starts each group from rest, so M1's gate has not reached its steady state at 5 MHz | medium | before every group, pulses run at the test rate for 10 us with RST closed. Each group pauses the pulses for 0.8 us around RST's opening and again before its second read (CODE at 0 synchronously, so the accumulator keeps its phase), because a read needs the CTIA settled and a 5 MHz gap is 100 ns | `rate` | fixed |
+
+## Review of the drawn-core and model plans
+
+| ID | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| DR-11 | the DAC's fingers as separate devices make every channel deck about ten times slower | high | each series level is drawn as fingers whose inner nodes are joined, so the schematic keeps its `ng` form; `layout/merge_fingers.py` merges each group of parallel fingers back into one device (summed width and junctions, `ng` set, never `m`), and every drawn cell is signed off through `extracted` on that netlist | `make extracted` prints the finger and device counts; the `step` deck's time at tt before and after the layout key is in the design notes | done: 790 fingers into 40 devices for the DAC |
+| DR-12 | no CI time is left for the model | high | the drawn-core work leaves CI at 25 minutes or less on 8 cores | each bench's CPU time and the CI time in the design notes | see the design notes |
+| DR-13 | a circuit fault in a drawn cell changes nothing that is simulated | medium | circuit faults go into blocks that stay schematics; slips in drawn cells go into the drawing script and are aimed at LVS | the fault `bias_no_startup` in the bias (a schematic) and `dac_bit_weight` in `layout/draw_core.py` | done |
+| DR-14 | dummies drawn as unit chains keep floating inner nodes and fail LVS | medium | every dummy finger has source, drain, gate and body on one rail (VDDA in the subtractor, VSS in the DAC) | LVS of the subtractor and the DAC | done: LVS matches |
+| DR-15 | a layout fault built with `make layout` fails its own build | medium | `make gds` only draws; `make layout` draws, extracts and runs the analog sign-offs; the layout fault builds with `make gds` and names `lvs` | the fault `dac_bit_weight` of `signoff/trim_dac.toml` | caught |
+
+## Review of the first channel
+
+| case | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| R3-1 | the DAC gave 0.810 x IREF at code 0 (62/77), short of the -20% that the specification asks for | high | diode of 70 units and a fixed part of 54, so code 0 is 54/70 and code 31 is 85/70 of IREF, with the LSB at 1.43% | `dac_range` on the DAC alone, held at 20% or more on both ends by the row `dac_range` of `signoff/trim_dac.toml` at every corner and both temperature ends | met: 21.8% at least (schematic and extracted) |
+| R3-2 | M1 and its PMOS diode sat in two cells, so the pair that sets every packet could not be drawn as one matched structure | high | the diode moved into the subtractor (its ports are unchanged); M1's unit is drawn in the middle of the diode's ten with a dummy row at each end | the subtractor's layout and its LVS | done |
+| R3-3 | PH's edge couples through M3 into D, so each packet carries an edge charge that scales with VDDA while the trim runs at one supply | medium | none needed: the packet moves by 0.27% at most from the trim supply to the other end, inside the 0.5% that would call for cutting the edge charge | recorded run of the trim and the step at both supply ends, in the design notes | recorded |
+| R3-4 | the level shifter's width change with rate was printed but held by no row | medium | row `width_rate_change` of `signoff/level_shifter.toml`, within -0.5 to +0.5 ns at every corner with VDDL at the corner's own value | `level_shifter` on the extracted shifter | met |
+| R3-5 | the subtractor was never judged alone | medium | bench `subtractor`: IN and VB held at 1.0 V, 1.0 uA into the diode, PH and PHB with the level shifter's edges through 500 Ohm; it prints the packet charge at 1 and 5 MHz and the change | row `subtractor_rate` of `signoff/subtractor.toml`, at most 0.5% | met on the extracted subtractor |
