@@ -81,3 +81,61 @@ The largest change, 0.27% at ff, is inside the 0.5% that would call for cutting 
 at its cause, so the switches were left as they are. The trim codes came from `signoff sim
 signoff/obels.toml step_trimmed --corner C --at temp=27` (tt 16 at 50.19 mV, ss 23 at 50.16 mV,
 ff 9 at 50.21 mV), after the DAC was resized to a diode of 70 units and a fixed part of 54.
+
+## Layout
+
+`layout/draw_core.py` draws the three cells with the kit's PCells (`make gds`), and `make
+extracted` extracts each with `signoff extract` and merges its parallel fingers with
+`layout/merge_fingers.py`. Each cell's configuration signs off on the merged netlist through
+`extracted`, and `signoff/obels.toml` simulates the same netlists in every channel bench.
+
+| cell | area | fingers from Magic | devices after the merge | wiring capacitance |
+|---|---|---|---|---|
+| subtractor | 2941 um2 (92.2 x 31.9 um) | 106 (80 diode, 8 M1, 16 dummies, 2 switches) | 18 | 219 fF |
+| trim_dac | 8028 um2 | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
+| level_shifter | 230 um2 (16.8 x 13.7 um) | 12 | 12 | 10 fF |
+
+Areas and capacitances are the `area_um2` and `wiring_fF` figures of `signoff run
+signoff/CELL.toml`. The dummies, whose four terminals are one net, are dropped by the merge as
+LVS drops them.
+
+The `step` deck at tt and 27 C (`signoff sim signoff/obels.toml step --corner tt --samples 0
+--at temp=27 -j 1`) took 67 s of CPU on the schematic (`--schematic`) and 63 s with the layout
+keys, so the merged extracted core costs no time. Unmerged, the extracted DAC alone made its own
+`dac_range` bench 23 times slower (7 min 16 s against 19 s), and the extracted subtractor made
+its bench five times slower. The deck then dropped to 45 s when its pre-run was cut from ten
+pulses to one and the pulses between groups from two to one: the trim code is static in that
+bench, so the 10 us that a TRIM change needs does not apply. The step read 50.2027 mV both ways
+(extracted, tt, 27 C), to the seventh digit. A maximum step of 50 ns instead of 20 ns gave the
+same 26,371 time points, since the clock edges set the steps.
+
+- **PCell width.** The kit's PCells take `w` as the width of all fingers together, so `w=0.5u
+  ng=5` drew 0.3 um fingers, the PCell's least width. Every unit row is now drawn with w equal
+  to the finger width times `ng`.
+- **Row pitch.** DAC rows at the diffusion spacing (0.71 um pitch) broke Gat.b1, which needs
+  0.25 um between separate thick-oxide gate regions. The row pitch is 0.75 um.
+- **Lone rows.** Bit 0's single row leaves its inner diffusion strips unwired, and a bare strip
+  is under the least Metal1 area (M1.d). Each such strip has a short Metal1 stub.
+- **Gate contacts.** Poly contacts at the edge of a DAC gate column fell outside the IREF bar,
+  which must keep 0.22 um from the wide VSS rail (Cnt.h, M1.c). The contact rows are inset
+  0.25 um in each column.
+- **pSD notch.** The subtractor rows' pSD left a 0.1 um notch in the 0.9 um gaps beside the
+  dummy rows (pSD.b). One pSD now covers the whole array.
+- **Packet 0.5% low on the first subtractor layout.** The D wire passed 0.2 um from the PHB
+  gate's poly end, so PHB coupled 12 aF more into D than PH did (0.187 against 0.175 fF), and the
+  packet read 9.951 fC against 10.000 fC at tt. D now reaches the switches' shared drain from
+  the well tap below, centred between the gates; both couplings are 0.173 fF and the packet is
+  9.992 fC.
+- **Edge skew in the level shifter.** The two cross-coupling risers had different lengths, so
+  the two break-before-make times differed by 19 ps. Both risers now start at the lower track
+  (3.685 against 3.688 ns at tt, extracted).
+- **Metal1 spacing in the level shifter.** A Via1's Metal1 pad sat 0.174 um from the lv strips
+  (M1.b). That via uses the input pad as its Metal1 enclosure.
+- **Substrate of the subtractor.** The subtractor has no VSS port and no N+ in the substrate,
+  so it has no ptap; Magic names the substrate `untied_substrate`, and the channel's other cells
+  tie it to VSS. The DAC's VDDA port has no device since the diode moved into the subtractor; it
+  is an n-well guard ring with ntaps around the array, which LVS accepts.
+- **Subtractor bench edges.** The extracted level shifter's edges come about 0.35 ns later than
+  the schematic's (break-before-make 3.69 against 2.94 ns at tt), so the subtractor bench takes
+  its gate edges from the extracted shifter: the switch-off edge 0.55 ns after the pulse edge in
+  0.3 ns, the switch-on edge 3.35 ns after it in 1.4 ns.
