@@ -29,10 +29,10 @@ Xdut vdda vddl 0 pulse ph phb level_shifter
 Xmean vdda_mean vddl_mean 0 pulse_mean ph_mean phb_mean level_shifter
 
 * subtractor switch loads: M3 on PH, M2 on PHB, well and terminals at VB
-Xm3 vb ph vb vb sg13_hv_pmos w=1u l=0.5u
-Xm2 vb phb vb vb sg13_hv_pmos w=1u l=0.5u
-Xm3_mean vb ph_mean vb vb sg13_hv_pmos w=1u l=0.5u
-Xm2_mean vb phb_mean vb vb sg13_hv_pmos w=1u l=0.5u
+Xm3 vb ph vb vb sg13_hv_pmos w=0.5u l=0.4u
+Xm2 vb phb vb vb sg13_hv_pmos w=0.5u l=0.4u
+Xm3_mean vb ph_mean vb vb sg13_hv_pmos w=0.5u l=0.4u
+Xm2_mean vb phb_mean vb vb sg13_hv_pmos w=0.5u l=0.4u
 Cw_ph ph 0 5f ; wire estimate
 Cw_phb phb 0 5f ; wire estimate
 Cw_ph_mean ph_mean 0 5f ; wire estimate

@@ -148,26 +148,31 @@ def subtractor(ly):
         box(top, lay, -0.7, y_nw0, wr + 0.7, y_nw1)
 
     # switches M2 (IN, PHB) and M3 (VB, PH) sharing drain D, in a well tied to D
+    # Each is 0.5 x 0.4 um: its channel charge moves with its threshold, and that charge
+    # lands in the packet, so the switches are as small as the kit allows.
     ym = ys[6]
     sx, sy = wr + 0.7 + 4.0 + 0.7, ym + 1.6
-    place(top, pcell(ly, "pmosHV", {"w": "2u", "l": "0.5u", "ng": 2}), sx, sy)
-    place(top, pcell(ly, "ntap1", {"w": "2u", "l": "1u"}), sx + 0.03, ym - 0.5)
-    box(top, "m1", xc[8] - 0.08, ym - 0.1, sx + 1.0, ym + 0.4)
-    box(top, "m1", sx + 0.95, ym + 0.4, sx + 1.11, sy)
-    for g in (0.34, 1.22):
-        box(top, "poly", sx + g, sy + 1.0, sx + g + 0.5, sy + 1.46)
-        box(top, "cont", sx + g + 0.17, sy + 1.23, sx + g + 0.33, sy + 1.39)
-        box(top, "m1", sx + g + 0.12, sy + 1.18, sx + g + 0.38, sy + 1.6)
+    ws, ls = 0.5, 0.4
+    sp = ls + 0.38                                  # pitch of the three diffusion strips
+    place(top, pcell(ly, "pmosHV", {"w": "%gu" % (2 * ws), "l": "%gu" % ls, "ng": 2}), sx, sy)
+    place(top, pcell(ly, "ntap1", {"w": "%gu" % (2 * sp + 0.24), "l": "1u"}), sx + 0.03, ym - 0.5)
+    box(top, "m1", xc[8] - 0.08, ym - 0.1, sx + sp + 0.05, ym + 0.4)
+    box(top, "m1", sx + sp + 0.07, ym + 0.4, sx + sp + 0.23, sy)
+    for g in (0.34, 0.34 + sp):
+        box(top, "poly", sx + g, sy + ws, sx + g + ls, sy + ws + 0.46)
+        box(top, "cont", sx + g + ls / 2 - 0.08, sy + ws + 0.23, sx + g + ls / 2 + 0.08, sy + ws + 0.39)
+        box(top, "m1", sx + g + ls / 2 - 0.13, sy + ws + 0.18, sx + g + ls / 2 + 0.13, sy + ws + 0.6)
     for lay in ("nwell", "tgo"):
-        box(top, lay, sx - 0.7, ym - 0.5 - 0.7, sx + 2.06 + 0.7, sy + 1.0 + 0.7)
+        box(top, lay, sx - 0.7, ym - 0.5 - 0.7, sx + 2 * sp + 0.3 + 0.7, sy + ws + 0.7)
 
     # ports
     port(top, "m1", "VDDA", 2.0, ys[0] - 1.5, 6.0, ys[0] - 0.7, draw=False)
     port(top, "m2", "VGS1", xc[8] - 0.15, ys[3], xc[8] + 0.15, ys[3] + hr, draw=False)
-    port(top, "m1", "IN", sx + 0.07, sy, sx + 0.23, sy + 1.0, draw=False)
-    port(top, "m1", "VB", sx + 1.83, sy, sx + 1.99, sy + 1.0, draw=False)
-    port(top, "m1", "PHB", sx + 0.46, sy + 1.18, sx + 0.72, sy + 1.6, draw=False)
-    port(top, "m1", "PH", sx + 1.34, sy + 1.18, sx + 1.6, sy + 1.6, draw=False)
+    port(top, "m1", "IN", sx + 0.07, sy - 0.3, sx + 0.23, sy + ws)
+    port(top, "m1", "VB", sx + 2 * sp + 0.07, sy - 0.3, sx + 2 * sp + 0.23, sy + ws)
+    g1, g2 = sx + 0.34 + ls / 2, sx + 0.34 + sp + ls / 2
+    port(top, "m1", "PHB", g1 - 0.13, sy + ws + 0.18, g1 + 0.13, sy + ws + 0.6, draw=False)
+    port(top, "m1", "PH", g2 - 0.13, sy + ws + 0.18, g2 + 0.13, sy + ws + 0.6, draw=False)
     return top
 
 
