@@ -26,9 +26,9 @@ XM1H D VGS1 N7 VDDA sg13_hv_pmos w=1.5u l=10u ; drain D held at VREF by M2 or M3
 
 * switches
 * The switches sit in an n-well tied to D: with the well at VDDA the body effect keeps
-* an hv PMOS off at 1.0 V. A low gate turns each one on. Each switch's channel charge moves
-* with its threshold and lands in the packet, so both are the least size that still passes
-* 100 nA with a few mV across it.
+* an hv PMOS off at 1.0 V. A low gate turns each one on. The gate edges couple into D, and the
+* packet relies on the two couplings cancelling; the kit's spread of width and length leaves a
+* remainder in every packet, so both switches are small (they pass 100 nA with a few mV across).
 XM2 IN PHB D D sg13_hv_pmos w=0.5u l=0.4u ; pulse switch, on while PHB is low
 XM3 VB PH D D sg13_hv_pmos w=0.5u l=0.4u ; steering switch, on between pulses
 .ends subtractor

@@ -148,8 +148,8 @@ def subtractor(ly):
         box(top, lay, -0.7, y_nw0, wr + 0.7, y_nw1)
 
     # switches M2 (IN, PHB) and M3 (VB, PH) sharing drain D, in a well tied to D
-    # Each is 0.5 x 0.4 um: its channel charge moves with its threshold, and that charge
-    # lands in the packet, so the switches are as small as the kit allows.
+    # Each is 0.5 x 0.4 um: the spread of width and length leaves part of each gate edge's
+    # coupling in the packet, so the switches are kept small.
     ym = ys[6]
     sx, sy = wr + 0.7 + 4.0 + 0.7, ym + 1.6
     ws, ls = 0.5, 0.4

@@ -29,8 +29,11 @@ def trim_line(trim, previous):
     return f".param trim={trim} trim_prev={previous}"
 
 
-def deck(session, code=6554, period=10, pre=10, between=2, trim=16, previous=None, temp=None):
-    """The step bench's text at the given rate and trim code."""
+def deck(session, code=6554, period=10, pre=10, between=1, trim=16, previous=None, temp=None):
+    """The step bench's text at the given rate and trim code.
+
+    Ten pulses before the first group give TRIM, which moves at 200 ns, its 10 us to settle.
+    """
     previous = trim if previous is None else previous
     replace = {
         RATE_LINE: rate_line(code, period, pre, between),

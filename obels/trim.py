@@ -135,8 +135,10 @@ class ChannelTrim:
         return self.gain
 
     def packet_reads(self, code, previous, temp):
+        # a static code needs no settling time, so its read keeps the step bench's short pre-run
+        pre = 1 if code == previous else 10
         return packet.read(self.session, f"read_{code}_from_{previous}_at_{temp:g}",
-                           trim=code, previous=previous, temp=temp)
+                           trim=code, previous=previous, temp=temp, pre=pre)
 
     def read_step(self, code):
         """S/H-read step at 27 C; TRIM moves from the last code read, then settles 10 us."""

@@ -32,37 +32,59 @@ integrator output onto the column line.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice 45
-with the kit's PSP models. Each was printed by `signoff run signoff/obels.toml` (the run of
-`make test`), and the column names the bench that `signoff sim` runs alone. Corners: tt (3.3 V, 27 C),
-ss (3.0 V, -20 C, worst-case passives) and ff (3.6 V, 85 C, best-case passives).
+The subtractor, the trim DAC and the level shifter are drawn (`layout/draw_core.py`), and every
+channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
+wiring capacitance. The CTIA, its bias and the sample-and-hold are schematics with estimated
+wire loads. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
+`signoff run signoff/obels.toml` (the run of `make test`); the last column names the bench that
+`signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt (3.3 V, 27 C), ss
+(3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic, 85 C, best-case
+passives). signoff labels every row of this configuration "on the schematic", since each run
+mixes drawn and schematic cells; each run folder's `cells.spice` holds the extracted
+subcircuits of the three drawn cells.
 
-| row | limit | tt | ss | ff | run |
+| row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| whole-channel residue error | +-5 mV | -0.55 mV | -0.79 mV | +0.41 mV | `signoff sim signoff/obels.toml channel --corner tt,ss,ff` |
-| analog power at 3.3 V | 80 uW | 45.3 uW | (33.0 uW) | (63.2 uW) | the same runs |
-| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 15: 50.22 / 50.19 / 50.15 mV | code 22: 49.78 / 49.75 / 49.71 mV | code 7: 50.00 / 49.99 / 49.97 mV | `signoff sim signoff/obels.toml step_trimmed --corner C` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.59 / 0.58 / 0.58% | | | `signoff sim signoff/obels.toml step --corner tt` |
-| packet change 1 to 5 MHz | 0.5% | 0.003% | 0.002% | 0.017% | `signoff sim signoff/obels.toml rate --corner C` |
-| CTIA DC gain | 60 dB | 79.2 dB | 82.0 dB | 77.9 dB | `signoff sim signoff/obels.toml ctia_loop --corner C` |
-| CTIA phase margin | 60 deg | 84.6 deg | 84.4 deg | 84.8 deg | the same runs |
-| CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `signoff sim signoff/obels.toml ctia_startup --corner C` |
-| CTIA swing above VREF | 1.0 V at ss | 1.93 V | 1.71 V | 2.14 V | `signoff sim signoff/obels.toml ctia_swing --corner C` |
-| output noise, estimate | 700 uV (stretch) | 850 uV | 770 uV | 947 uV | `signoff sim signoff/obels.toml noise --corner C` |
+| whole-channel residue error | +-5 mV | -0.24 mV | -0.46 mV | +0.70 mV | `channel` |
+| analog power at 3.3 V | 80 uW | 45.4 uW | | | `channel` |
+| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.25 / 50.22 / 50.18 mV | code 23: 50.21 / 50.19 / 50.15 mV | code 9: 50.25 / 50.23 / 50.21 mV | `step_trimmed` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.37 / 0.35 / 0.36% | | | `step` |
+| packet change 1 to 5 MHz | 0.5% | 0.00006% | 0.0004% | 0.019% | `rate` |
+| CTIA DC gain | 60 dB | 79.2 dB | 82.0 dB | 77.9 dB | `ctia_loop` |
+| CTIA phase margin | 60 deg | 84.6 deg | 84.4 deg | 84.8 deg | `ctia_loop` |
+| CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `ctia_startup` |
+| CTIA swing above VREF | 1.0 V at ss | | 1.71 V | | `ctia_swing` |
+| output noise, estimate | 700 uV (stretch) | 849 uV | 770 uV | 946 uV | `noise` |
 | model against transistors | +-3 mV | not built | | | |
 | accumulator bench, slack and violations | 0 / 0 ns / 0 | not built | | | |
 
-Figures in parentheses are printed at corners where the specification sets no limit. The
-output noise is an estimate: ngspice has no periodic noise analysis, so the integrator's
-continuous-time `.noise` over 12.5 kHz to 1 GHz is added to hand terms for the reset kT/C, the
-S/H's kT/C and the packets' own charge noise (see `benches/noise.sp`). Rows not yet met, and the
-parts not yet built, are listed in `signoff/pending`; `make test` prints that list.
+The project's own rows, from its design reviews, are met at every corner: room below VREF at
+least 0.31 V (0.25 V), S/H range error at most 0.24% (1%), S/H gain match at most 0.046%
+(0.3%), SHOUT against VOUT residue within 0.38 mV (2 mV) and a read gap of 247 ns (200 ns).
+
+Each drawn cell is signed off on its own (`make layout`) with zero DRC errors, an LVS match, and
+one row on the extracted cell at every corner:
+
+| cell | area | row | limit | worst over tt, ss, ff |
+|---|---|---|---|---|
+| subtractor | 2935 um2 | packet charge change between 1 and 5 MHz | 0.5% | 0.052% (ss) |
+| trim_dac | 8028 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.8% (ss, 85 C) |
+| level_shifter | 230 um2 | pulse width change between 1 and 5 MHz | +-0.5 ns | 0.0003 ns (tt) |
+
+Areas are reported only. The output noise is an estimate: ngspice has no periodic noise
+analysis, so the integrator's continuous-time `.noise` over 12.5 kHz to 1 GHz is added to hand
+terms for the reset kT/C, the S/H's kT/C and the packets' own charge noise (see
+`benches/noise.sp`). Rows not yet met, and the parts not yet built, are listed in
+`signoff/pending`; `make test` prints that list. The design notes hold the crossing runs, the
+packet mismatch by source and the attempts on the stretch rows.
 
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP and R3 OSDI
-models), Icarus Verilog 13 (for ngspice's `d_cosim`), Python 3 with pytest, GNU make, and
-`signoff`, the sign-off command that judges the benches against the specification's limits.
+models), Icarus Verilog 13 (for ngspice's `d_cosim`), Python 3 with pytest, a Python with
+KLayout's `klayout.db` module (`$PYTHON_EXE`), GNU make, and `signoff`, the sign-off command that
+judges the benches against the specification's limits and runs DRC (KLayout), LVS and
+extraction (Magic and Netgen) on the drawn cells.
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off:
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -71,9 +93,15 @@ make typical      # whole channel at tt: residue, its expected value and the err
 make test         # unit tests, then signoff run over every corner, then signoff/pending
 ```
 
+`make gds` draws the subtractor, the trim DAC and the level shifter into `build/gds/` with
+KLayout's Python module and the kit's PCells (`$PYTHON_EXE`, which has `klayout.db`). `make
+extracted` extracts each drawn cell with `signoff extract` and merges its parallel fingers into
+the schematic's devices (`layout/merge_fingers.py`), the netlists that every bench simulates.
+`make layout` then runs the three cells' own sign-offs: DRC, LVS, extraction and one row each.
 `make trim CORNER=ss` runs the production trim at 27 C and writes the code and the step to
-`build/trim/ss.txt`. `make corners` runs `signoff run` alone. CI runs `.ci/run`, which installs
-pytest and runs `make test`.
+`build/trim/ss.txt`. `make corners` runs `signoff run` on the channel alone. `make test` runs
+the unit tests and then `signoff run` on every configuration in `signoff/`, even after one has
+failed. CI runs `.ci/run`, which installs pytest and runs `make test`.
 
 ## Operation
 
@@ -118,6 +146,8 @@ the trim measures it from a VREF step of -0.2 V with RST closed.
 ## Files
 
 `analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the top), `rtl/` the
-accumulator, `benches/` the ngspice decks, `obels/` the Python measurement scripts and the trim
-search, `tests/` their unit tests, `signoff/` the configuration and the pending list, and
-`docs/` the design review and the design notes.
+accumulator, `benches/` the ngspice decks, `layout/` the drawing script and the finger merge,
+`obels/` the Python measurement scripts and the trim search, `tests/` their unit tests and the
+planted faults, `signoff/` the configurations (the channel, one for each drawn cell, and their
+shared corners) and the pending list, and `docs/` the design review, the design notes and a
+picture of each drawn cell (written by `layout/draw_core.py build/gds docs`).

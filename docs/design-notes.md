@@ -139,3 +139,142 @@ same 26,371 time points, since the clock edges set the steps.
   the schematic's (break-before-make 3.69 against 2.94 ns at tt), so the subtractor bench takes
   its gate edges from the extracted shifter: the switch-off edge 0.55 ns after the pulse edge in
   0.3 ns, the switch-on edge 3.35 ns after it in 1.4 ns.
+
+## Packet mismatch by source
+
+The packet mismatch was split by runs with mismatch on one part only: every other device
+instance got `mm_ok=0`, which switches off the kit's own mismatch draw, and the 30-sample step
+run (`signoff sim` of the `step` bench, tt, 27 C, the row's fixed seeds) ran on copies of the
+schematics. These runs came before the switches were resized below.
+
+| part with mismatch | sigma/mean | what sets it |
+|---|---|---|
+| all (the reference run) | 0.713% | |
+| M1 and its PMOS diode | 0.193% | 120 um2 of M1 at gm/I of 3.2/V |
+| the DAC's NMOS units | 0.208% | 5 x 350 um2 levels of the diode at gm/I near 9/V |
+| the switches M2 and M3 and the DAC's bit switches | 0.429% | the channel charge of M2 and M3 |
+| the level shifter | 0.058% | the width of the pulse |
+| the rest (CTIA, bias, S/H, Cf) | 0.140% | |
+| none | 0.005% | the run's numerical floor |
+
+The parts add to 0.54% in root-sum-square against 0.71% in the full run. Each part run draws
+afresh, and in the full run M3's length draws happened to spread 3.85 nm against the kit's 3 nm;
+with the full run's own draws and the in-channel sensitivities, the switches give 0.60% and the
+CTIA offset 0.10% there. The rise from the 0.58% of the first channel is mostly the draw; the
+DAC's resize adds about 0.01% in quadrature.
+
+The switches dominate through the kit's fixed 3 nm spread of width and length, not through
+their threshold: a fit of the switch run on the drawn W, L, Vt and beta of M2 and M3 explains
+its variance (R2 = 1.000), with dL giving 0.305%, dW 0.142% and Vt 0.097% per switch by
+estimate. M2 and M3 move the step equally and oppositely per nm of L (51 uV) and of W (24 uV):
+their wells are tied to D, each gate edge couples through the gate-to-well capacitance into D,
+which empties into IN, and the packet relies on the two couplings cancelling. The coupled
+error scales with the other dimension times 3 nm, so smaller switches cut it. The budget's 0.10%
+for switch charge is the share that missed. The rest is Cf (0.087% by estimate) and the CTIA's
+offset (1.74 mV sigma at -0.058% per mV, since D swings between VB and IN).
+
+Two attempts on the stretch row of 0.5%, each run at tt and 27 C with 30 samples on an
+experimental copy of the schematics (`signoff sim` of `step`):
+
+1. M1 and its diode at half the width and twice the length (0.75 x 160 um, the same area), which
+   halves gm/I: 0.702%. M1's share was too small for this to matter. Not kept.
+2. M2 and M3 at 0.5 x 0.4 um instead of 1 x 0.5 um: 0.493%. The packet change between 1 and
+   5 MHz of the subtractor alone stays at 0.05% or less at every corner, and the DAC's range is
+   untouched. Kept, and drawn.
+
+With the smaller switches drawn, `signoff run signoff/obels.toml` reads 0.37%, 0.35% and 0.36%
+at -20, 27 and 85 C on the extracted core (30 samples, tt), which meets the stretch row; the
+binding row of 1% gains margin with it.
+
+## Output noise
+
+At tt the estimate is 850 uV, from the CTIA's `.noise` (585 uV), the packets' charge noise
+(581 uV, from gm of M1 = 322 nS) and the two kT/C terms (144 uV each). Per-device noise from
+`.noise` with a summary point (tt) puts most of the CTIA's term in the input pair (xm1, xm2)
+and the PMOS mirror (xm5, xm6), with the cascodes next. The integrator's output noise is close
+to 2kT gamma (1 + gm_mirror/gm_input) NG / C_load, so at a set loop bandwidth it falls only with
+more load capacitance, and with it more current. Three attempts, each run with the `noise`,
+`ctia_loop` and `ctia_swing` benches at tt, ss and ff on experimental copies of the schematics:
+
+1. The CTIA's PMOS mirror at 2.5/4 um instead of 10/1 um, for less mirror gm: the CTIA term fell
+   from 585 to 528 uV at tt, and the phase margin from 84.6 to 75.4 deg, the gain from 79.2 to
+   76.4 dB and the swing at ss from 1.71 to 1.60 V. Total 811 uV at tt. Not kept.
+2. M1 and its diode at half the width and twice the length: gm of M1 fell from 322 to 158 nS
+   and the packet term from 581 to 407 uV; totals of 741, 660 and 842 uV at tt, ss and ff. Not
+   kept, since it does not meet the row alone and did nothing for the mismatch.
+3. The CTIA at twice the current (16 tail units, input pair, cascodes and mirror twice as wide)
+   with a 200 fF load capacitor at VOUT: the CTIA term fell to 426 uV at tt and 508 uV at ff, with
+   79.2 dB and 83.1 deg at tt, and 1.71 V of swing at ss. Combined by hand with attempt 2, the
+   total would be about 623 uV at tt and 699 uV at ff, but the CTIA alone adds 26 uW (71 uW of
+   the 80 uW at tt), the noise deck's operating point failed at ss, and the benches' bias checks
+   would need their 8 uA window moved. Not kept: it trades most of the power margin of a binding
+   row for one stretch row met by 1 uV at ff.
+
+The stretch row stays unmet: `signoff run signoff/obels.toml` estimates 849, 770 and 946 uV at
+tt, ss and ff with the core extracted.
+
+The noise bench's M1 gm at ss read 608 nS on the kept design and 1452 nS with the CTIA of
+attempt 1, while tt reads 322 nS; with the longer M1 of attempt 2 it read 170 nS at ss. The
+ss figure of the kept design is therefore suspect, and the packet term at ss (734 uV) with it;
+the cause was not found.
+
+## Crossings
+
+Each block's shortest bench ran once, outside CI, on the schematic at the crossings that the
+specification's ranges allow, before the subtractor's switches were resized. Each case ran as
+`signoff sim CONFIG BENCH --corner CASE -j 1` on a scratch configuration holding the cases as
+corners and the benches of `signoff/obels.toml`, `signoff/subtractor.toml` and
+`signoff/trim_dac.toml`. Every bench ran at both supply ends; the table gives the end that hurts
+each block (VDDA 3.0 V for the CTIA's loop and swing, the S/H and the DAC, whose headroom it
+sets; 3.6 V for the bias start-up and the subtractor, whose coupling it sets), and the other end
+was never worse by more than 1.3 dB of gain.
+
+| case (process, VDDA / VDDL, temperature, passives) | bench | figure | limit | met |
+|---|---|---|---|---|
+| ff, 3.0 / 1.08 V, 85 C, bcs | ctia_startup, ctia_loop, ctia_swing | ratio 1.000; 77.3 dB, 84.8 deg; room below 0.316 V | 0.9 to 1.1; 60 dB, 60 deg; 0.25 V | yes |
+| | level_shifter | width change -0.08 ps; break-before-make 3.72 ns | +-0.5 ns; > 0 | yes |
+| | sample_hold, sh_gain, subtractor, dac_range | 0.145%; 0.013%; 0.0019%; 21.96% | 1%; 0.3%; 0.5%; 20% | yes |
+| sf, 3.6 / 1.08 V, -20 C | level_shifter | width change -0.01 ps; width 99.90 ns; break-before-make 2.48 ns | +-0.5 ns; > 0 | yes |
+| sf, -20 C (3.6 V: start-up, subtractor; 3.0 V: the rest) | ctia_startup, ctia_loop, ctia_swing | 1.000; 81.1 dB, 84.4 deg; swing 1.693 V, room 0.502 V | | yes |
+| | sample_hold, sh_gain, subtractor, dac_range | 0.182%; 0.024%; 0.0435%; 21.99% | | yes |
+| sf, 85 C (ends as above) | ctia_startup, ctia_loop, ctia_swing | 1.000; 82.3 dB, 84.6 deg; 1.584 V, 0.341 V | | yes |
+| | level_shifter (3.6 / 1.08 V) | -0.1 ps; break-before-make 3.58 ns | | yes |
+| | sample_hold, sh_gain, subtractor, dac_range | 0.095%; 0.027%; 0.0033%; 21.89% | | yes |
+| fs, -20 C (ends as above) | ctia_startup, ctia_loop, ctia_swing | 1.000; 71.2 dB, 84.9 deg; 1.693 V, 0.487 V | | yes |
+| | level_shifter, sample_hold, sh_gain, subtractor, dac_range | 0.07 ps, 2.66 ns; 0.248%; 0.011%; 0.032%; 22.01% | | yes |
+| fs, 3.0 / 1.32 V, 85 C | level_shifter | width change -0.02 ps; width 100.02 ns; break-before-make 3.86 ns | | yes |
+| fs, 85 C (other blocks, ends as above) | ctia_startup, ctia_loop, ctia_swing | 1.000; 77.2 dB, 84.7 deg; 1.582 V, 0.342 V | | yes |
+| | sample_hold, sh_gain, subtractor, dac_range | 0.170%; 0.014%; 0.0039%; 21.90% | | yes |
+| ss, 3.0 / 1.08 V, -20 C, bcs | all eight benches | 1.000; 84.3 dB, 84.5 deg; 1.671 V, 0.479 V; 0.2 ps, 3.00 ns; 0.227%; 0.019%; 0.0041%; 21.92% | | yes |
+| ff, 3.6 / 1.32 V, 85 C, wcs | all eight benches | 1.000; 69.4 dB, 85.2 deg; 2.181 V, 0.344 V; 0.08 ps, 3.11 ns; 0.072%; 0.043%; 0.014%; 22.18% | | yes |
+| fs, 3.0 / 1.32 V, -20 C, wcs (beyond the list) | ctia_loop | 65.6 dB, 85.5 deg, unity gain 3.78 MHz | 60 dB, 60 deg | yes |
+
+No block stopped working and no limit was missed, so no crossing became a row. The thinnest
+margins are the room below VREF when hot (0.316 V against 0.25 V, set by temperature) and the
+CTIA's DC gain where passives and transistors cross. At ff with wcs passives the input pair's
+drain sits 30 mV into triode (Vds - Vdsat of XM1 from the operating point), because NCAS comes
+from a strongly inverted stack whose VGS falls with the bias current, while the weakly
+inverted pair's source hardly moves. The gain is then 69.4 dB, under the 70 dB design target
+but over the 60 dB limit, and 65.6 dB with a unity gain of 3.78 MHz at fs, -20 C, wcs. The
+NCAS stack was left as it is.
+
+## CI time
+
+`signoff run signoff/obels.toml` with the core drawn took 29.3 minutes on 8 cores and 9,985
+CPU-seconds (`/usr/bin/time`), while other simulations shared the machine for part of the run.
+From the run folders' file times (wall seconds of each run, one thread each):
+
+| bench | runs | seconds |
+|---|---|---|
+| step_trimmed (nine trim searches) | 9 | 5,607 |
+| step (the mismatch rows, 30 samples at three temperatures) | 90 | 4,227 |
+| rate | 3 | 1,262 |
+| channel | 3 | 504 |
+| sample_hold, sh_gain, ctia_swing, ctia_startup, noise, ctia_loop | 24 | 160 |
+
+The three drawn cells' own sign-offs took 17, 31 and 12 s of wall time. After that run, the
+trim's reads keep one pulse between groups instead of two, and a read at a static code (the
+first and the last of each search) keeps the step bench's one-pulse pre-run, since only a TRIM
+change needs the 10 us wait. The trim at tt, 27 C read every code within 0.1 uV of the run
+before (`signoff sim signoff/obels.toml step_trimmed --corner tt --at temp=27`: code 16, 50.2188
+against 50.2189 mV in the search, 50.2163 against 50.2165 mV in the final read).
