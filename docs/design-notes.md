@@ -278,3 +278,8 @@ first and the last of each search) keeps the step bench's one-pulse pre-run, sin
 change needs the 10 us wait. The trim at tt, 27 C read every code within 0.1 uV of the run
 before (`signoff sim signoff/obels.toml step_trimmed --corner tt --at temp=27`: code 16, 50.2188
 against 50.2189 mV in the search, 50.2163 against 50.2165 mV in the final read).
+
+`.ci/run` on a fresh clone of commit f53d990, with an empty HOME and a copy of the shared
+folder beside it, passed in 1,522 s (25.4 minutes) of wall time and 9,006 CPU-seconds on 8
+cores, while other jobs used up to three cores for part of the run. `make typical` and `make
+layout` then ran in the same clone and passed (residue error -0.24 mV at tt).
