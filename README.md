@@ -56,7 +56,7 @@ subcircuits of the three drawn cells.
 | CTIA swing above VREF | 1.0 V at ss | | 1.71 V | | `ctia_swing` |
 | output noise, estimate | 700 uV (stretch) | 849 uV | 770 uV | 946 uV | `noise` |
 | model against transistors | +-3 mV | not built | | | |
-| accumulator bench, slack and violations | 0 / 0 ns / 0 | not built | | | |
+| accumulator bench failures, setup / hold slack over the slow and fast corners, routed violations | 0 / 0 ns / 0 ns / 0 | 0 / 4.38 ns / 0.106 ns / 0 | | | `pfm_bench`, `pfm_flow` |
 
 The project's own rows, from its design reviews, are met at every corner: room below VREF at
 least 0.31 V (0.25 V), S/H range error at most 0.24% (1%), S/H gain match at most 0.046%
@@ -71,7 +71,12 @@ one row on the extracted cell at every corner:
 | trim_dac | 8028 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.8% (ss, 85 C) |
 | level_shifter | 230 um2 | pulse width change between 1 and 5 MHz | +-0.5 ns | 0.0003 ns (tt) |
 
-Areas are reported only. The output noise is an estimate: ngspice has no periodic noise
+The accumulator's rows come from its Icarus benches (`rtl/tb/`: a self-checking bench against a
+reference model at codes 0 to 65535 with code changes and resets in mid-run, and a reset test
+from unknown state that fails on any unknown output) and from `flow/run.sh`, which takes it
+through the kit's stock OpenROAD flow on sg13g2_stdcell (slow and fast corners, a 5% derate in
+the SDC, a 100 ns clock) and reads the routed database: 207 cells, 2656 um2 of cells in a
+102.7 x 105.8 um die. Areas are reported only. The output noise is an estimate: ngspice has no periodic noise
 analysis, so the integrator's continuous-time `.noise` over 12.5 kHz to 1 GHz is added to hand
 terms for the reset kT/C, the S/H's kT/C and the packets' own charge noise (see
 `benches/noise.sp`). Rows not yet met, and the parts not yet built, are listed in
@@ -146,7 +151,8 @@ the trim measures it from a VREF step of -0.2 V with RST closed.
 ## Files
 
 `analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the top), `rtl/` the
-accumulator, `benches/` the ngspice decks, `layout/` the drawing script and the finger merge,
+accumulator and its benches (`rtl/tb/`), `flow/` its OpenROAD flow script and configuration,
+`benches/` the ngspice decks, `layout/` the drawing script and the finger merge,
 `obels/` the Python measurement scripts and the trim search, `tests/` their unit tests and the
 planted faults, `signoff/` the configurations (the channel, one for each drawn cell, and their
 shared corners) and the pending list, and `docs/` the design review, the design notes and a

@@ -283,3 +283,25 @@ against 50.2189 mV in the search, 50.2163 against 50.2165 mV in the final read).
 folder beside it, passed in 1,522 s (25.4 minutes) of wall time and 9,006 CPU-seconds on 8
 cores, while other jobs used up to three cores for part of the run. `make typical` and `make
 layout` then ran in the same clone and passed (residue error -0.24 mV at tt).
+
+## Accumulator
+
+`python3 -m obels.pfm_bench` runs the two Icarus benches of `rtl/tb/`: 551 pulses checked
+against the reference model and 0 failures; with the planted fault (the clamp at 32768 dropped)
+it counts 236. `flow/run.sh` takes the accumulator through the stock flow in 65 s on two cores
+and reads setup slack 4.379 ns (slow) and 4.625 ns (fast), hold slack 0.325 ns (slow) and
+0.106 ns (fast), and no DRC or antenna violation (`signoff sim signoff/obels.toml pfm_bench
+pfm_flow`). The worst setup path is clk to PULSE against its 5 ns output budget; the worst hold
+path is PULSE at the fast corner, repaired up to the 0.1 ns hold margin. Both corners use the
+flow's nominal extraction, with the 5% derate standing for RC corners.
+
+- **Core off the row grid.** A core at y = 17.64 um, on the 0.42 um track pitch, was moved to
+  18.90 um by the floorplanner (IFP-0028), which lost a row: rows sit on the 3.78 um row pitch
+  from the die's origin. The core now starts at 18.90 um with 18 rows.
+- **Parasitic check on dummy loads.** The first measurement stopped on three unannotated
+  drivers, the clock tree's dummy loads, whose outputs have no net. Only drivers whose net has a
+  load must now carry parasitics.
+- **Synthesis clock period.** The flow derives ABC's clock period in two ways that differ by a
+  factor of 1000, so `ABC_CLOCK_PERIOD_IN_PS` is set explicitly.
+
+The channel has not yet been run with the routed netlist in place of the RTL in `d_cosim`.
