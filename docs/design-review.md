@@ -15,10 +15,10 @@ of results and in the design notes.
 | DR-4 | slope read above VREF and packets below it leave the CTIA's gain error in the residue | medium | slope and packet step share one output window (photocurrent up 0.8 V, 16 packets back down) | `channel` writes both windows' levels to its reads | met at tt |
 | DR-5 | the residue shares, added as RSS, hide a linear sum over 5 mV; default tolerances allow mV | medium | linear residue budget of 3.75 mV; every deck sets reltol 1e-4 and a maximum step | tolerance run in the design notes | see the design notes |
 | DR-6 | keeping a bit only while under 50 mV truncates by up to an LSB; the 16-packet step compared with 50 mV drops every bit; no settle wait; end codes accepted | high | per-packet step compared; code+1 read and the nearer kept; TRIM settles 10 us before each read; end codes fail | `tests/test_trim.py` on written step tables in `tests/cases/`; `make trim` prints `settle_check_lsb` | met; 0.0006 LSB at tt |
-| DR-7 | a start-up ratio of two dead runs reads 1.0, and a `.op` can settle in the zero state | high | the ratio is taken against the running state's design current (.ic); 1 us and 1 ms ramps; every bench checks the bias first | `ctia_startup`; every bench quits when NBIAS is dead | bench met; the planted fault (start-up branch removed) is not built yet |
+| DR-7 | a start-up ratio of two dead runs reads 1.0, and a `.op` can settle in the zero state | high | the ratio is taken against the running state's design current (.ic); 1 us and 1 ms ramps; every bench checks the bias first | `ctia_startup`; every bench quits when NBIAS is dead; the planted fault `bias_no_startup` (start-up branch removed) | met, and the fault is caught: the ratio reads 5e-5 at tt and 2e-7 at ss, while leakage still starts the core at ff, 85 C |
 | DR-8 | the S/H gain calibrated away from the read levels, and a bias that drops with the gate, err by up to 0.3% | medium | gain from a VREF step of -0.2 V at the read levels with the reads' SAMPLE timing; PMOS follower n-well tied to its source; bias held until the gate has opened | `sh_gain` prints the gain at VREF and at VREF - 0.2 V, held by the row `sh_gain_match` (0.3%) | met at tt |
 | DR-9 | the packets' own charge noise, 0.84 mV at Vov 0.3 V, is left out of the noise budget | medium | M1 at Vov near 0.6 V; the term N x 2kT(2/3)gm T added by hand | `noise` prints `packet_noise_uv` on its own line | printed; the stretch row is not met |
-| DR-10 | a slow NMOS input on 1.08 V logic against fast PMOS at 3.6 V, -20 C is in no corner | medium | crossing run before the corners close | level shifter bench, run at sf, -20 C, 1.08 V / 3.6 V and at fs, 85 C, 1.32 V / 3.0 V (design notes); the crossing runs of the other blocks come with the corner work | level shifter run; the rest comes later |
+| DR-10 | a slow NMOS input on 1.08 V logic against fast PMOS at 3.6 V, -20 C is in no corner | medium | crossing run before the corners close | level shifter bench, run at sf, -20 C, 1.08 V / 3.6 V and at fs, 85 C, 1.32 V / 3.0 V (design notes); the crossing runs of the other blocks come with the corner work | run for every block; the crossing table is in the design notes |
 
 ## Second round
 
