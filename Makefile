@@ -10,8 +10,9 @@ CORNER ?= tt
 VVP := build/rtl/pfm_accumulator.vvp
 TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
+MODEL := build/model
 
-.PHONY: all rtl gds extracted layout typical trim corners test unit clean
+.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots
 
 all: rtl
 
@@ -51,9 +52,49 @@ trim: rtl extracted
 	@echo "build/trim/$(CORNER).txt:"
 	@cat build/trim/$(CORNER).txt
 
+# the model against the transistors at tt, ss and ff, then its 10 ms frame from the tt parameters
+model: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j 3 --out $(MODEL)/run
+	$(SIGNOFF) sim $(CONFIG) step --corner tt --at temp=27 --samples 30 -j 3 --out $(MODEL)/mismatch
+	@grep -H '^residue_match_mv' $(MODEL)/run/spec/model/*/command.log
+	$(PYTHON) -m obels.model --frame $(MODEL)/run/spec/model/tt/model_parameters.txt \
+		--mismatch $(MODEL)/mismatch/spec/values.csv --csv $(MODEL)/frame.csv --png docs/model_frame.png
+
 # every bench at every corner
 corners: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
+
+# --- Datasheet and its plots --------------------------------------------------------------
+
+# docs/datasheet.md from the last `signoff run` of each configuration and the model's frame
+datasheet:
+	$(PYTHON) -m obels.datasheet
+
+# packet step against trim code 0..31 at 27 C, tt, ss and ff (about 25 minutes on 3 cores).
+# The step bench with TRIM static from t = 0, so no code change needs its 10 us to settle.
+SWEEP := build/trim_sweep
+SWEEP_CODES := $(shell seq -s, 0 31)
+trim-sweep: rtl extracted
+	@mkdir -p $(SWEEP)
+	sed 's/^\.param trim=16 trim_prev=16$$/.param trim=16 trim_prev={trim}/' benches/step.sp > $(SWEEP)/step_static.sp
+	grep -q 'trim_prev={trim}' $(SWEEP)/step_static.sp
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "step_static"\ndeck = "$(SWEEP)/step_static.sp"\n' > $(SWEEP)/sweep.toml
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(SWEEP)/sweep.toml step_static --corner $$corner --samples 0 --at temp=27 \
+			--at trim=$(SWEEP_CODES) -j 3 --out $(SWEEP)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m obels.datasheet trim-sweep $(SWEEP)
+
+# CTIA loop gain and the whole-channel VOUT at tt: copies of the two benches that write waveforms
+PLOTS := build/plots
+plots: rtl extracted
+	@mkdir -p $(PLOTS)
+	sed -e 's#\.\./analog/#analog/#' -e 's#^\.endc#wrdata ctia_loop_ac.txt loop_db loop_ph\n.endc#' \
+		benches/ctia_loop.sp > $(PLOTS)/ctia_loop_plot.sp
+	sed -e 's#^\.endc#wrdata channel_wave.txt v(VOUT) v(xch.PULSE)\n.endc#' benches/channel.sp > $(PLOTS)/channel_plot.sp
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "ctia_loop_plot"\ndeck = "$(PLOTS)/ctia_loop_plot.sp"\n\n[[bench]]\nname = "channel_plot"\ndeck = "$(PLOTS)/channel_plot.sp"\n' > $(PLOTS)/plots.toml
+	$(SIGNOFF) sim $(PLOTS)/plots.toml ctia_loop_plot channel_plot --corner tt -j 2 --out $(PLOTS)/tt
+	$(PYTHON) -m obels.datasheet plots $(PLOTS)/tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -55,7 +55,7 @@ subcircuits of the three drawn cells.
 | CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `ctia_startup` |
 | CTIA swing above VREF | 1.0 V at ss | | 1.71 V | | `ctia_swing` |
 | output noise, estimate | 700 uV (stretch) | 849 uV | 770 uV | 946 uV | `noise` |
-| model against transistors | +-3 mV | not built | | | |
+| model residue less transistor residue | +-3 mV | +0.38 mV | -0.02 mV | +0.91 mV | `model` |
 | accumulator bench failures, setup / hold slack over the slow and fast corners, routed violations | 0 / 0 ns / 0 ns / 0 | 0 / 4.38 ns / 0.106 ns / 0 | | | `pfm_bench`, `pfm_flow` |
 
 The project's own rows, from its design reviews, are met at every corner: room below VREF at
@@ -128,6 +128,37 @@ the follower's start draws about 120 nA from VOUT for some 0.3 us, which moves V
 a sample window or at least 0.5 us after SAMPLE rises. Its input range is
 VREF - 0.25 V to VREF + 1.0 V at every corner, and its gain (about 0.992) must be divided out;
 the trim measures it from a VREF step of -0.2 V with RST closed.
+
+### Frame schedule
+
+`make model` predicts a 10 ms frame in which the photocurrent rises in twenty steps of 0.2% of a
+20 nA background, one step every 0.5 ms. The code is set once for each pixel from the
+background, code = round(Ib / (Cf x packet x 10 MHz) x 65536), which is 13043 at tt. It is held
+through the frame, so every window holds the same number of packets and the packet's own error
+cancels between windows. Each step holds four windows of 125 us (1250 clocks). The times below
+are falling clock edges from the window's start:
+
+| edge | action |
+|---|---|
+| 0 | RST high and RST_N low (reset); CODE at the frame's code |
+| 9 to 17 | SAMPLE high; it falls at edge 17 for the reset read |
+| 20 | RST and RST_N released on the same edge |
+| 1241 | SAMPLE rises |
+| 1246 | CODE set to 0 |
+| 1249 | SAMPLE falls: the window's read, 0.3 us after CODE stops |
+| 1250 | edge 0 of the next window |
+
+One background-only window comes before the frame and serves as the reference. Each window's
+current is recovered as (read - reset read, divided by the S/H gain, plus N x packet) x Cf /
+122.9 us, where N is the accumulator's count. Each step's value is the mean of its four windows
+less the reference. At tt the output stays between VREF and VREF + 0.57 V, inside the S/H's
+input range and the CTIA's measured swing. The model reports any window outside the measured
+limits as clipped and gives no result for that frame. Its figures are the model's: at tt every
+step is recovered within 0.48% of a step, with 2.5% of a step of noise (an estimate), and the
+packet's spread before trim (0.36%) is a fixed pattern that each pixel's background window
+removes. `make model` and the plots of `make trim-sweep` and `make plots` need matplotlib
+(`pip install matplotlib`); `make datasheet` writes `docs/datasheet.md` from the last `signoff
+run` of every configuration and the model's frame.
 
 ## Ports
 

@@ -305,3 +305,26 @@ flow's nominal extraction, with the 5% derate standing for RC corners.
   factor of 1000, so `ABC_CLOCK_PERIOD_IN_PS` is set explicitly.
 
 The channel has not yet been run with the routed netlist in place of the RTL in `d_cosim`.
+
+## Model
+
+`obels/model.py` takes its parameters at each corner from copies of `ctia_swing` (pedestal, Cf,
+gain droop, swing, room below VREF), `sh_gain` (S/H gain and offset), `noise` and the dark step
+bench at 1 MHz and 2.5 MHz, works out the channel's residue from them and the accumulator's
+arithmetic, and compares it with one run of `channel`. It takes about 290 CPU-seconds a corner.
+
+- **Slope and packet read at different levels.** The first model missed by +1.16, +0.53 and
+  +2.05 mV at tt, ss and ff: the slope was read about 0.17 V above VREF and the packet about
+  0.1 V below it, while the residue run sits near VREF, and the CTIA's gain rises 0.06 to 0.09%
+  per volt above VREF. Both are now brought to VREF with the measured droop, and the output
+  follows dv/du = 1 - droop v. The match is then +0.38, -0.02 and +0.91 mV.
+- **Reads lost to `linearize`.** `meas` results taken before `linearize` are lost, because it
+  starts a new plot; the model takes the pedestal from the swing deck's printed string.
+- **S/H gain range.** A plausibility range of 0.9 to 1.1 for the S/H gain refused the planted
+  fault's gain outright; the range is now the trim's 0.5 to 1.5, so a moved gain is printed.
+
+The planted fault `sh_well_vdda` (the follower's n-well on VDDA) moves the model's S/H gain from
+0.992 to 0.743 at tt and fails `sh_gain_match` at tt (0.334%) and ss (0.398%), while ff reads
+0.286%. The trim sweep (`make trim-sweep`, recorded in `docs/trim_sweep.csv`) holds TRIM static
+from t = 0: with the step bench's TRIM moving at 200 ns, the first read came 1.4 us later, short
+of the 10 us a TRIM change needs, and code 0 read 38.689 mV against 38.750 mV settled.
