@@ -304,7 +304,14 @@ flow's nominal extraction, with the 5% derate standing for RC corners.
 - **Synthesis clock period.** The flow derives ABC's clock period in two ways that differ by a
   factor of 1000, so `ABC_CLOCK_PERIOD_IN_PS` is set explicitly.
 
-The channel has not yet been run with the routed netlist in place of the RTL in `d_cosim`.
+The routed netlist (`6_final.v`) was compiled for Icarus with the kit's cell models and run once
+in place of the RTL in the channel deck's `d_cosim`, outside CI (`signoff sim signoff/obels.toml
+channel --corner tt` on a copy of the project whose `build/rtl/pfm_accumulator.vvp` was the
+netlist's): 76 packets, residue 210.886 mV against 211.128 mV expected, an error of -0.2417 mV,
+the same to the digit as with the RTL. The same netlist passed the self-checking bench with no
+failure. The cell models' `specify` blocks were stripped from a run-time copy, since Icarus 13
+refuses `ifnone` with an edge-sensitive path, and their `delayed_` nets were tied to the pins
+they stand for; the netlist ran without delays.
 
 ## Model
 
