@@ -25,7 +25,7 @@ of results and in the design notes.
 | case | failing case | severity | fix | covered by | status |
 |---|---|---|---|---|---|
 | R2-1 | the S/H only had to work from VREF - 0.25 V to VREF, so a residue above VREF could clip at ss, 3.0 V, -20 C | high | the S/H range is VREF - 0.25 V to VREF + 1.0 V at every corner; VREF is 1.0 V and the PMOS follower is sized for 2.0 V at ss | `sample_hold` samples both ends and the levels between, held by the row `sh_range`; `channel` reads SHOUT at the residue and fails beyond 2 mV, held by the row `sh_residue` | fixed |
-| R2-2 | the 10 ms frame with twenty 0.2% steps is undefined and would overrun the integrator, while a linear model still passes | medium | define the frame's background, code, steps and resets so that VOUT stays in range; the model gets the measured output limits and reports a clipped frame | the model and its tests | not built yet; listed as pending |
+| R2-2 | the 10 ms frame with twenty 0.2% steps is undefined and would overrun the integrator, while a linear model still passes | medium | define the frame's background, code, steps and resets so that VOUT stays in range; the model gets the measured output limits and reports a clipped frame | the model and its tests: `tests/test_model.py` holds a clipped frame reported as clipped; the README's frame schedule keeps VOUT between VREF and VREF + 0.57 V at tt | fixed |
 | R2-3 | stopping the pulses with RST_N cuts the 76th packet, which still counts | high | CODE goes to 0 synchronously and the pulse in flight runs its full clock; RST_N is kept for the reset phase | `channel` stops CODE at 64.5 us, inside the 76th pulse (64.45 to 64.55 us), and fails on a fractional pulse count | fixed |
 | R2-4 | the rate bench starts each group from rest, so M1's gate has not reached its steady state at 5 MHz | medium | before every group, pulses run at the test rate for 10 us with RST closed. Each group pauses the pulses for 0.8 us around RST's opening and again before its second read (CODE at 0 synchronously, so the accumulator keeps its phase), because a read needs the CTIA settled and a 5 MHz gap is 100 ns | `rate` | fixed |
 
