@@ -335,3 +335,9 @@ The planted fault `sh_well_vdda` (the follower's n-well on VDDA) moves the model
 0.286%. The trim sweep (`make trim-sweep`, recorded in `docs/trim_sweep.csv`) holds TRIM static
 from t = 0: with the step bench's TRIM moving at 200 ns, the first read came 1.4 us later, short
 of the 10 us a TRIM change needs, and code 0 read 38.689 mV against 38.750 mV settled.
+
+With the model, the accumulator's benches and its flow added, `.ci/run` on a fresh clone of
+commit 8fde8e1 passed in 1,429 s (23.8 minutes) of wall time and 9,708 CPU-seconds on 8 cores,
+and `signoff run` ended SIGNOFF PASS on all four configurations, with the three planted faults
+of the channel and the layout fault of the DAC caught. A one-core channel run shared the
+machine for its first three minutes.

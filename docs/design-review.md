@@ -34,7 +34,7 @@ of results and in the design notes.
 | ID | failing case | severity | fix | covered by | status |
 |---|---|---|---|---|---|
 | DR-11 | the DAC's fingers as separate devices make every channel deck about ten times slower | high | each series level is drawn as fingers whose inner nodes are joined, so the schematic keeps its `ng` form; `layout/merge_fingers.py` merges each group of parallel fingers back into one device (summed width and junctions, `ng` set, never `m`), and every drawn cell is signed off through `extracted` on that netlist | `make extracted` prints the finger and device counts; the `step` deck's time at tt before and after the layout key is in the design notes | done: 790 fingers into 40 devices for the DAC |
-| DR-12 | no CI time is left for the model | high | the drawn-core work leaves CI at 25 minutes or less on 8 cores | each bench's CPU time and the CI time in the design notes (CI time) | measured; see the design notes |
+| DR-12 | no CI time is left for the model | high | the drawn-core work leaves CI at 25 minutes or less on 8 cores | each bench's CPU time and the CI time in the design notes (CI time) | met: 23.8 minutes on 8 cores with the model and the flow |
 | DR-13 | a circuit fault in a drawn cell changes nothing that is simulated | medium | circuit faults go into blocks that stay schematics; slips in drawn cells go into the drawing script and are aimed at LVS | the fault `bias_no_startup` in the bias (a schematic) and `dac_bit_weight` in `layout/draw_core.py` | done |
 | DR-14 | dummies drawn as unit chains keep floating inner nodes and fail LVS | medium | every dummy finger has source, drain, gate and body on one rail (VDDA in the subtractor, VSS in the DAC) | LVS of the subtractor and the DAC | done: LVS matches |
 | DR-15 | a layout fault built with `make layout` fails its own build | medium | `make gds` only draws; `make layout` draws, extracts and runs the analog sign-offs; the layout fault builds with `make gds` and names `lvs` | the fault `dac_bit_weight` of `signoff/trim_dac.toml` | caught |
