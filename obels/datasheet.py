@@ -238,6 +238,8 @@ def source_of(run, row, bench):
     are "extracted core" when they simulate a drawn cell's extracted netlist."""
     if row.netlist == "layout":
         return "extracted"
+    if row.netlist == "configured":
+        return "RTL and routed netlist"
     cells = sorted((run.folder / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         raise DatasheetError(f"no cells.spice under {run.folder}/spec/{bench}")
@@ -363,7 +365,15 @@ def sweep_lines(path):
 def frame_lines(path):
     table = read_table(path)
     lines = ["| " + " | ".join(table[0]) + " |", "|---" * len(table[0]) + "|"]
-    return lines + ["| " + " | ".join(cells) + " |" for cells in table[1:]]
+    return lines + ["| " + " | ".join(tidy(cell) for cell in cells) + " |" for cells in table[1:]]
+
+
+def tidy(cell):
+    """A number to six significant digits; any other text as it is."""
+    try:
+        return f"{float(cell):.6g}"
+    except ValueError:
+        return cell
 
 
 def write(root, model_frame, output, sweep_csv="docs/trim_sweep.csv", readme="README.md"):
