@@ -12,7 +12,7 @@ TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 MODEL := build/model
 
-.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots
+.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots pydeps
 
 all: rtl
 
@@ -22,6 +22,11 @@ rtl: $(VVP)
 $(VVP): rtl/pfm_accumulator.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# matplotlib draws the PNGs of the model, the trim sweep and the plots; installed where missing
+pydeps:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 
 # draw the subtractor, the DAC array and the level shifter into build/gds
 gds:
@@ -53,7 +58,7 @@ trim: rtl extracted
 	@cat build/trim/$(CORNER).txt
 
 # the model against the transistors at tt, ss and ff, then its 10 ms frame from the tt parameters
-model: rtl extracted
+model: rtl extracted pydeps
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j 3 --out $(MODEL)/run
 	$(SIGNOFF) sim $(CONFIG) step --corner tt --at temp=27 --samples 30 -j 3 --out $(MODEL)/mismatch
 	@grep -H '^residue_match_mv' $(MODEL)/run/spec/model/*/command.log
@@ -74,7 +79,7 @@ datasheet:
 # The step bench with TRIM static from t = 0, so no code change needs its 10 us to settle.
 SWEEP := build/trim_sweep
 SWEEP_CODES := $(shell seq -s, 0 31)
-trim-sweep: rtl extracted
+trim-sweep: rtl extracted pydeps
 	@mkdir -p $(SWEEP)
 	sed 's/^\.param trim=16 trim_prev=16$$/.param trim=16 trim_prev={trim}/' benches/step.sp > $(SWEEP)/step_static.sp
 	grep -q 'trim_prev={trim}' $(SWEEP)/step_static.sp
@@ -87,7 +92,7 @@ trim-sweep: rtl extracted
 
 # CTIA loop gain and the whole-channel VOUT at tt: copies of the two benches that write waveforms
 PLOTS := build/plots
-plots: rtl extracted
+plots: rtl extracted pydeps
 	@mkdir -p $(PLOTS)
 	sed -e 's#\.\./analog/#analog/#' -e 's#^\.endc#wrdata ctia_loop_ac.txt loop_db loop_ph\n.endc#' \
 		benches/ctia_loop.sp > $(PLOTS)/ctia_loop_plot.sp
