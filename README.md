@@ -156,9 +156,9 @@ input range and the CTIA's measured swing. The model reports any window outside 
 limits as clipped and gives no result for that frame. Its figures are the model's: at tt every
 step is recovered within 0.48% of a step, with 2.5% of a step of noise (an estimate), and the
 packet's spread before trim (0.36%) is a fixed pattern that each pixel's background window
-removes. `make model` and the plots of `make trim-sweep` and `make plots` need matplotlib, which
-their `pydeps` step installs with pip where it is missing; `make datasheet` writes `docs/datasheet.md` from the last `signoff
-run` of every configuration and the model's frame.
+removes. `make model` and the plots of `make trim-sweep` and `make plots` need matplotlib,
+which their `pydeps` step installs with pip where it is missing; `make datasheet` writes
+`docs/datasheet.md` from the last `signoff run` of every configuration and the model's frame.
 
 ## Ports
 

@@ -341,3 +341,10 @@ commit 8fde8e1 passed in 1,429 s (23.8 minutes) of wall time and 9,708 CPU-secon
 and `signoff run` ended SIGNOFF PASS on all four configurations, with the three planted faults
 of the channel and the layout fault of the DAC caught. A one-core channel run shared the
 machine for its first three minutes.
+
+`.ci/run` on a fresh clone of commit 4913238 (the model's plots install matplotlib where it is
+missing), with an empty HOME, passed in 1,397 s (23.3 minutes) of wall time and 9,739
+CPU-seconds on 8 cores, with SIGNOFF PASS on all four configurations and all four planted faults
+caught. In the same clone `make model` then ran in 13.7 minutes (it installed matplotlib, which
+that machine lacked) and printed the same three `residue_match_mv` and the same frame as the
+committed datasheet; `make datasheet` rewrote `docs/datasheet.md` with every figure unchanged.
