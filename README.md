@@ -48,7 +48,7 @@ subcircuits of the three drawn cells.
 | whole-channel residue error | +-5 mV | -0.24 mV | -0.46 mV | +0.70 mV | `channel` |
 | analog power at 3.3 V | 80 uW | 45.4 uW | | | `channel` |
 | packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.25 / 50.22 / 50.18 mV | code 23: 50.21 / 50.19 / 50.15 mV | code 9: 50.25 / 50.23 / 50.21 mV | `step_trimmed` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.37 / 0.35 / 0.36% | | | `step` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.37 / 0.36 / 0.35% | | | `step` |
 | packet change 1 to 5 MHz | 0.5% | 0.00006% | 0.0004% | 0.019% | `rate` |
 | CTIA DC gain | 60 dB | 79.2 dB | 82.0 dB | 77.9 dB | `ctia_loop` |
 | CTIA phase margin | 60 deg | 84.6 deg | 84.4 deg | 84.8 deg | `ctia_loop` |

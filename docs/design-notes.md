@@ -182,7 +182,7 @@ experimental copy of the schematics (`signoff sim` of `step`):
    5 MHz of the subtractor alone stays at 0.05% or less at every corner, and the DAC's range is
    untouched. Kept, and drawn.
 
-With the smaller switches drawn, `signoff run signoff/obels.toml` reads 0.37%, 0.35% and 0.36%
+With the smaller switches drawn, `signoff run signoff/obels.toml` reads 0.37%, 0.36% and 0.35%
 at -20, 27 and 85 C on the extracted core (30 samples, tt), which meets the stretch row; the
 binding row of 1% gains margin with it.
 
