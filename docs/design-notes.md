@@ -91,8 +91,8 @@ extracted` extracts each with `signoff extract` and merges its parallel fingers 
 
 | cell | area | fingers from Magic | devices after the merge | wiring capacitance |
 |---|---|---|---|---|
-| subtractor | 2941 um2 (92.2 x 31.9 um) | 106 (80 diode, 8 M1, 16 dummies, 2 switches) | 18 | 219 fF |
-| trim_dac | 8028 um2 | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
+| subtractor | 2935 um2 (92.0 x 31.9 um) | 106 (80 diode, 8 M1, 16 dummies, 2 switches) | 18 | 219 fF |
+| trim_dac | 8028 um2 (60.6 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
 | level_shifter | 230 um2 (16.8 x 13.7 um) | 12 | 12 | 10 fF |
 
 Areas and capacitances are the `area_um2` and `wiring_fF` figures of `signoff run
