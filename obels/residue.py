@@ -7,6 +7,7 @@ residue uses these measured values, never the nominal 200 fF and 50 mV:
     expected = slope * (t_read - t_release) - packets * step
 """
 
+import argparse
 import os
 import sys
 from dataclasses import dataclass
@@ -92,15 +93,19 @@ def report(result):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    parser = argparse.ArgumentParser(prog="python3 -m obels.residue", description=__doc__.split("\n")[0])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--no-sh-limit", action="store_true",
+                        help="print SHOUT's miss without failing on it (runs whose read falls on a steep ramp)")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    folder = args.folder
     try:
         result = compute(load(os.path.join(folder, "channel_reads.txt"), REQUIRED))
     except ReadError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(result)))
-    if abs(result.sh_error_v) * 1e3 > SH_LIMIT_MV:
+    if not args.no_sh_limit and abs(result.sh_error_v) * 1e3 > SH_LIMIT_MV:
         print(f"channel: SHOUT misses the residue by more than {SH_LIMIT_MV} mV", file=sys.stderr)
         return 1
     return 0

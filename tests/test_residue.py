@@ -92,3 +92,12 @@ def test_main_fails_when_shout_misses_the_residue(tmp_path):
     text = "\n".join(f"{name} = {value!r}" for name, value in reads.items())
     (tmp_path / "channel_reads.txt").write_text(text)
     assert residue.main([str(tmp_path)]) == 1
+
+
+def test_shout_miss_is_printed_without_failing_where_asked(tmp_path, capsys):
+    reads = synthetic_reads()
+    reads["sres1"] -= 0.01
+    text = "\n".join(f"{name} = {value!r}" for name, value in reads.items())
+    (tmp_path / "channel_reads.txt").write_text(text)
+    assert residue.main([str(tmp_path), "--no-sh-limit"]) == 0
+    assert "sh_error_mv = -10.1010" in capsys.readouterr().out
