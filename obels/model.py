@@ -34,7 +34,6 @@ BENCH_VREF_V = 1.0
 CHANNEL_BENCH = "benches/channel.sp"
 GAIN_BENCH = "benches/sh_gain.sp"
 NOISE_BENCH = "benches/noise.sp"
-NOISE_PACKETS = 76
 FAST_CODE, FAST_PERIOD, FAST_PRE = 16384, 4, 25
 MISMATCH_SAMPLES = 30
 
@@ -66,7 +65,8 @@ PARAMETERS = (
     Parameter("ctia_noise_v", "V rms", "noise", "CTIA .noise at VOUT, 12.5 kHz to 1 GHz", 0, 5e-3),
     Parameter("reset_ktc_v", "V rms", "noise", "kT/C of the reset on Cf", 0, 1e-3),
     Parameter("sh_ktc_v", "V rms", "noise", "kT/C of one S/H sample", 0, 1e-3),
-    Parameter("packet_noise_v", "V rms", "noise", "charge noise of one packet", 0, 1e-3),
+    Parameter("packet_noise_v", "V rms", "noise",
+              "charge noise of the 40 us run's 76 packets over sqrt(76), 1/f included", 0, 1e-3),
 )
 
 MISMATCH = Parameter("packet_sigma", "sigma/mean", "step, 30 mismatch samples",
@@ -351,7 +351,7 @@ def packet_at_vref(reads, droop):
 
 def measure(session):
     """Every parameter of the model at the session's corner."""
-    from obels import packet
+    from obels import noise, packet
 
     p = {}
     reads = session.run("ctia_swing", swing_deck(session), "swing_reads.txt",
@@ -369,15 +369,13 @@ def measure(session):
     p["sh_gain"] = (reads["sh0"] - reads["sh2"]) / (reads["vin0"] - reads["vin2"])
     p["sh_offset_v"] = reads["sh0"] - p["sh_gain"] * reads["vin0"]
 
-    marker = 'echo "output_noise_uv = $&output_noise_uv"'
-    deck = session.deck(NOISE_BENCH, {marker: marker + "\nprint ctia_noise_uv reset_ktc_uv "
-                                      "sh_ktc_uv packet_noise_uv > noise_reads.txt"})
-    reads = session.run("noise", deck, "noise_reads.txt",
-                        ("ctia_noise_uv", "reset_ktc_uv", "sh_ktc_uv", "packet_noise_uv"))
-    p["ctia_noise_v"] = reads["ctia_noise_uv"] * 1e-6
-    p["reset_ktc_v"] = reads["reset_ktc_uv"] * 1e-6
-    p["sh_ktc_v"] = reads["sh_ktc_uv"] * 1e-6
-    p["packet_noise_v"] = reads["packet_noise_uv"] * 1e-6 / math.sqrt(NOISE_PACKETS)
+    (session.folder / noise.SPECTRUM).unlink(missing_ok=True)
+    session.run("noise", session.deck(NOISE_BENCH), noise.READS, noise.REQUIRED)
+    terms = noise.estimate(session.folder)
+    p["ctia_noise_v"] = terms.ctia_v
+    p["reset_ktc_v"] = terms.reset_ktc_v
+    p["sh_ktc_v"] = terms.sh_ktc_v
+    p["packet_noise_v"] = terms.packet_v / math.sqrt(terms.packets)
 
     slow = packet_at_vref(packet.read(session, "step_1mhz", pre=1, between=1), droop)
     fast = packet_at_vref(packet.read(
