@@ -78,7 +78,7 @@ RT0 TS0 TRIM0 1k
 
 * DAC's mirror node, a start for the operating point
 * Without it some mismatch samples at -20 C fell back to a transient operating point.
-.nodeset v(xch.VGS1)={vdd-1.3}
+.nodeset v(xch.VGS1)={vdd-1.9}
 
 * channel, its output loaded by the column line
 XCH VDDA VDDL 0 VREF IREF CLK RST_N

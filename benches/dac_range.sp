@@ -25,7 +25,7 @@ RT0 TS0 T0 1k
 
 Xdut VDDA 0 IREF T4 T3 T2 T1 T0 SINK trim_dac
 
-.nodeset v(VGS1)={vdd-1.3}
+.nodeset v(VGS1)={vdd-1.9}
 .option reltol=1e-6 method=gear gmin=1e-15
 .control
 set num_threads=1

@@ -12,7 +12,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0),
     "m1": (8, 0), "m1pin": (8, 2), "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2),
-    "nwell": (31, 0), "nbl": (32, 0), "tgo": (44, 0),
+    "nwell": (31, 0), "nbl": (32, 0), "tgo": (44, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+    "tm1": (126, 0),
 }
 
 
@@ -48,6 +50,14 @@ def via1(cell, x, y, m1=True, m2=True):
         box(cell, "m1", x - 0.145, y - 0.195, x + 0.145, y + 0.195)
     if m2:
         box(cell, "m2", x - 0.15, y - 0.245, x + 0.15, y + 0.245)
+
+
+def stack(cell, x, y):
+    """Via1 to Via4 stacked at (x, y), with their pads from Metal1 to Metal5."""
+    box(cell, "m1", x - 0.145, y - 0.195, x + 0.145, y + 0.195)
+    for cut, metal in (("via1", "m2"), ("via2", "m3"), ("via3", "m4"), ("via4", "m5")):
+        box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(cell, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def polycon(cell, x, y):
@@ -101,20 +111,26 @@ def ring(ly, top, name, x0, x1, y0, y1):
 
 def subtractor(ly):
     top = ly.create_cell("subtractor")
-    pitch, lg, wr, hr = 10.38, 10.0, 83.34, 1.5
-    kinds = ["dummy"] + ["diode"] * 5 + ["m1"] + ["diode"] * 5 + ["dummy"]
+    pitch, lg, wr, hr = 10.38, 10.0, 83.34, 0.75
+    # Two blocks of eleven rows, M1's row in the middle of each: levels A..H run left to right
+    # in the lower block, I..P right to left in the upper one, so the fold node sits at the right.
+    half = ["diode"] * 5 + ["m1"] + ["diode"] * 5
+    kinds = ["dummy"] + half + half + ["dummy"]
+    block = [0] + [1] * 11 + [2] * 11 + [0]
     ys, y = [], 0.0
     for i, kind in enumerate(kinds):
         ys.append(y)
         nxt = kinds[i + 1] if i + 1 < len(kinds) else None
-        y += hr + (0.9 if "dummy" in (kind, nxt) else 0.6)
+        y += hr + (0.9 if "dummy" in (kind, nxt) else 0.3)
     y_lo, y_hi = ys[1], ys[-2] + hr
     xc = [0.15 + pitch * k for k in range(9)]
     gx = [0.34 + pitch * (k - 1) for k in range(1, 9)]
+    m1a, m1b = (i for i, kind in enumerate(kinds) if kind == "m1")
+    diodes = {b: [i for i, k in enumerate(kinds) if k == "diode" and block[i] == b] for b in (1, 2)}
 
     # rows of eight series gates
     for yr in ys:
-        place(top, pcell(ly, "pmosHV", {"w": "12u", "l": "10u", "ng": 8}), 0, yr)
+        place(top, pcell(ly, "pmosHV", {"w": "6u", "l": "10u", "ng": 8}), 0, yr)
     box(top, "psd", -0.18, ys[0] - 0.4, wr + 0.18, ys[-1] + hr + 0.4)
 
     # VGS1 gates: one poly column a gate position, contacted in both dummy gaps
@@ -123,56 +139,99 @@ def subtractor(ly):
         for x in (g + 2.5, g + 7.5):
             polycon(top, x, y_lo - 0.33)
             polycon(top, x, y_hi + 0.33)
-    for yb, ys8 in ((y_lo - 0.48, y_lo), (y_hi + 0.48, y_hi)):
-        box(top, "m1", 0.45, yb, xc[8] + 0.08, yb + (0.3 if yb < ys8 else -0.3))
-        box(top, "m1", xc[8] - 0.08, yb, xc[8] + 0.08, ys8)
+    box(top, "m1", 0.45, y_lo - 0.48, gx[7] + lg, y_lo - 0.18)     # on VGS1 through the poly
+    box(top, "m1", xc[0] - 0.08, y_hi + 0.18, gx[7] + lg, y_hi + 0.48)
+    box(top, "m1", xc[0] - 0.08, y_hi, xc[0] + 0.08, y_hi + 0.18)
 
-    # inner nodes NPA..NPG and the diode's drain VGS1 on Metal2, skipping M1's row
-    for k in range(1, 9):
-        wire(top, "m2", xc[k], y_lo, xc[k], y_hi, 0.3)
-        for yr, kind in zip(ys, kinds):
-            if kind == "diode":
-                via1(top, xc[k], yr + hr / 2)
+    # inner nodes on Metal2, one column a diffusion strip and block, skipping M1's rows
+    # lower block: VDDA, NPA..NPG, NPH; upper block: VGS1, NPO..NPI, NPH
+    for b, k0 in ((1, 1), (2, 0)):
+        rows = diodes[b]
+        for k in range(k0, 8):
+            for i in rows:
+                via1(top, xc[k], ys[i] + hr / 2)
+            lo, hi = ys[rows[0]] + hr / 2 - 0.245, ys[rows[-1]] + hr / 2 + 0.245
+            if k > 0:
+                wire(top, "m2", xc[k], lo, xc[k], hi, 0.3)
+                continue
+            # VGS1 steps off D's strip, onto its own gate
+            yl, yh, xj = ys[m1b - 1] + hr / 2, ys[m1b + 1] + hr / 2, xc[0] + 0.6
+            wire(top, "m2", xc[0], lo, xc[0], yl + 0.15, 0.3)
+            wire(top, "m2", xc[0], yh - 0.15, xc[0], hi, 0.3)
+            wire(top, "m2", xc[0] - 0.15, yl, xj + 0.15, yl, 0.3)
+            wire(top, "m2", xc[0] - 0.15, yh, xj + 0.15, yh, 0.3)
+            wire(top, "m2", xj, yl, xj, yh, 0.3)
+    wire(top, "m2", xc[8], ys[1] + hr / 2 - 0.245, xc[8], ys[-2] + hr / 2 + 0.245, 0.3)
+    for i in diodes[1] + diodes[2]:
+        via1(top, xc[8], ys[i] + hr / 2)
+
+    # N8 from M1's lower row to its upper one, beside the NPH column
+    xn = xc[8] + 0.6
+    for i in (m1a, m1b):
+        box(top, "m1", xc[8] - 0.08, ys[i] + 0.18, xn + 0.145, ys[i] + 0.57)
+        via1(top, xn, ys[i] + hr / 2, m1=False)
+    wire(top, "m2", xn, ys[m1a] + hr / 2 - 0.245, xn, ys[m1b] + hr / 2 + 0.245, 0.3)
 
     # dummy rows: every gate and diffusion on VDDA, with an ntap row outside
+    xr = xc[8] + 1.0
     for yr, s in ((ys[0], -1), (ys[-1] + hr, 1)):
         for g in gx:
             box(top, "poly", g, yr, g + lg, yr + s * 0.42)
             for x in (g + 2.5, g + 7.5):
                 polycon(top, x, yr + s * 0.27)
-        box(top, "m1", xc[0] - 0.08, yr - s * 0.05, xc[8] + 0.08, yr + s * 0.7)
+        box(top, "m1", xc[0] - 0.08, yr - s * 0.05, xr + 0.4, yr + s * 0.7)
         place(top, pcell(ly, "ntap1", {"w": "83.34u", "l": "1u"}), 0, yr + s * 0.6 - (1.0 if s < 0 else 0))
-    box(top, "m1", -0.3, ys[0] - 0.7, xc[0] + 0.08, ys[-1] + hr + 0.7)
+    # VDDA: the lower block's sources at the left, both dummy rows joined at the right
+    box(top, "m1", -0.3, ys[0] - 0.7, xc[0] + 0.08, ys[11] + hr)
+    box(top, "m1", xr, ys[0] - 0.7, xr + 0.4, ys[-1] + hr + 0.7)
     y_nw0, y_nw1 = ys[0] - 1.6 - 0.7, ys[-1] + hr + 1.6 + 0.7
     for lay in ("nwell", "tgo"):
         box(top, lay, -0.7, y_nw0, wr + 0.7, y_nw1)
 
-    # switches M2 (IN, PHB) and M3 (VB, PH) sharing drain D, in a well tied to D
+    # switches M3 (VB, PH) and M2 (IN, PHB) sharing drain D, in a well tied to VB
     # Each is 0.5 x 0.4 um: the spread of width and length leaves part of each gate edge's
-    # coupling in the packet, so the switches are kept small.
-    ym = ys[6]
-    sx, sy = wr + 0.7 + 4.0 + 0.7, ym + 1.6
+    # coupling in the packet, so the switches are kept small. The pair stands upright, so D
+    # leaves its strip between the gates' ends, straight towards M1's drain.
+    yd = ys[m1b] + hr / 2                           # D's line from M1's upper row
     ws, ls = 0.5, 0.4
     sp = ls + 0.38                                  # pitch of the three diffusion strips
-    place(top, pcell(ly, "pmosHV", {"w": "%gu" % (2 * ws), "l": "%gu" % ls, "ng": 2}), sx, sy)
-    place(top, pcell(ly, "ntap1", {"w": "%gu" % (2 * sp + 0.24), "l": "1u"}), sx + 0.03, ym - 0.5)
-    box(top, "m1", xc[8] - 0.08, ym - 0.1, sx + sp + 0.05, ym + 0.4)
-    box(top, "m1", sx + sp + 0.07, ym + 0.4, sx + sp + 0.23, sy)
-    for g in (0.34, 0.34 + sp):
-        box(top, "poly", sx + g, sy + ws, sx + g + ls, sy + ws + 0.46)
-        box(top, "cont", sx + g + ls / 2 - 0.08, sy + ws + 0.23, sx + g + ls / 2 + 0.08, sy + ws + 0.39)
-        box(top, "m1", sx + g + ls / 2 - 0.13, sy + ws + 0.18, sx + g + ls / 2 + 0.13, sy + ws + 0.6)
+    ax = -0.7 - 1.8 - 0.62 - ws                     # NW.b1 to the array's well
+    ay = yd - sp - 0.15                             # D's strip on D's line
+    sw = pcell(ly, "pmosHV", {"w": "%gu" % (2 * ws), "l": "%gu" % ls, "ng": 2})
+    top.insert(db.DCellInstArray(sw.cell_index(), db.DTrans(1, False, ax + ws, ay)))
+    gy = [ay + 0.34 + ls / 2, ay + 0.34 + sp + ls / 2]   # PH, PHB
+    for y in gy:
+        box(top, "poly", ax - 0.46, y - ls / 2, ax, y + ls / 2)
+        box(top, "cont", ax - 0.39, y - 0.08, ax - 0.23, y + 0.08)
+        box(top, "m1", ax - 0.6, y - 0.13, ax - 0.18, y + 0.13)
+    place(top, pcell(ly, "ntap1", {"w": "1u", "l": "1u"}), ax - 0.5, ay - 1.7)
+    box(top, "m1", ax, ay - 0.73, ax + ws, ay + 0.23)
     for lay in ("nwell", "tgo"):
-        box(top, lay, sx - 0.7, ym - 0.5 - 0.7, sx + 2 * sp + 0.3 + 0.7, sy + ws + 0.7)
+        box(top, lay, ax - 1.12, ay - 2.32, ax + ws + 0.62, ay + 2 * sp + 0.3 + 0.62)
+
+    # D: from between the gates to M1's drain, up to the MIM's top plate on the way
+    # The MIM sits over the switches on its VB plate; D's via stack stands beside the plate.
+    wire(top, "m1", ax + ws, yd, xc[0], yd, 0.16)
+    xm = ax + ws / 2                                # MIM's centre
+    xv = xm + 0.57 + 0.6 + 0.4 + 0.31               # D's via stack
+    stack(top, xv, yd)
+    box(top, "m5", xv - 0.31, yd - 0.31, xv + 0.31, yd + 0.31)
+    box(top, "topvia1", xv - 0.21, yd - 0.21, xv + 0.21, yd + 0.21)
+    # 1.14 x 1.14 um is 1.2996 um2, under MIM.f's 1.30 um2; LVS takes 1.145 um within its 1%.
+    place(top, pcell(ly, "cmim", {"w": "1.14u", "l": "1.145u"}), xm - 0.57, yd - 0.57)
+    box(top, "tm1", xm - 0.63, yd - 0.82, xv + 0.63, yd + 0.82)
+
+    # VB: the well tap up to the MIM's bottom plate
+    stack(top, ax, ay - 1.2)
+    box(top, "m5", xm - 1.17, ay - 1.5, xm + 1.17, yd + 1.175)
 
     # ports
     port(top, "m1", "VDDA", 2.0, ys[0] - 1.5, 6.0, ys[0] - 0.7, draw=False)
-    port(top, "m2", "VGS1", xc[8] - 0.15, ys[3], xc[8] + 0.15, ys[3] + hr, draw=False)
-    port(top, "m1", "IN", sx + 0.07, sy - 0.3, sx + 0.23, sy + ws)
-    port(top, "m1", "VB", sx + 2 * sp + 0.07, sy - 0.3, sx + 2 * sp + 0.23, sy + ws)
-    g1, g2 = sx + 0.34 + ls / 2, sx + 0.34 + sp + ls / 2
-    port(top, "m1", "PHB", g1 - 0.13, sy + ws + 0.18, g1 + 0.13, sy + ws + 0.6, draw=False)
-    port(top, "m1", "PH", g2 - 0.13, sy + ws + 0.18, g2 + 0.13, sy + ws + 0.6, draw=False)
+    port(top, "m2", "VGS1", xc[0] - 0.15, ys[20], xc[0] + 0.15, ys[20] + hr, draw=False)
+    port(top, "m1", "VB", ax - 0.42, ay - 1.67, ax + 0.42, ay - 0.73, draw=False)
+    port(top, "m1", "IN", ax, ay + 2 * sp + 0.07, ax + ws, ay + 2 * sp + 0.37)
+    port(top, "m1", "PH", ax - 0.6, gy[0] - 0.13, ax - 0.18, gy[0] + 0.13, draw=False)
+    port(top, "m1", "PHB", ax - 0.6, gy[1] - 0.13, ax - 0.18, gy[1] + 0.13, draw=False)
     return top
 
 

@@ -5,7 +5,7 @@ gate, body and channel nodes (in either orientation) are one device of the schem
 form: they become one device with the summed width, junction areas and perimeters, and `ng`
 set to the number of fingers. `m` is never used, since copies made with `m` share one
 mismatch draw. A dummy, whose four terminals are one net, is dropped as LVS drops it. Every
-other line, the parasitic capacitors among them, is kept as it is.
+other line, the parasitic capacitors and MIM capacitors among them, is kept as it is.
 """
 
 import re
@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 _DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)((?:\s+\S+=\S+)*)\s*$")
+_CAPACITOR = re.compile(r"^X\S+\s+\S+\s+\S+\s+cap_\S+(?:\s+\S+=\S+)*\s*$")
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 _SUMMED = ("w", "ad", "as", "pd", "ps")
 
@@ -49,9 +50,14 @@ def merge(lines):
     groups = {}
     order = []
     out = []
+    capacitors = 0
     for line in lines:
         if line.startswith("+"):
             raise MergeError(f"continuation lines are not read: {line!r}")
+        if _CAPACITOR.match(line.strip()):
+            out.append(line.rstrip("\n"))
+            capacitors += 1
+            continue
         device = parse_device(line.strip())
         if device is None:
             out.append(line.rstrip("\n"))
@@ -83,7 +89,7 @@ def merge(lines):
             text.append(device_line(groups[item]))
         else:
             text.append(item)
-    return text, len(order)
+    return text, len(order) + capacitors
 
 
 def device_line(group):

@@ -80,3 +80,11 @@ def test_continuation_line_fails():
 def test_bad_number_fails():
     with pytest.raises(MergeError):
         number("0.5x")
+
+
+def test_mim_capacitor_is_kept_and_counted():
+    lines = FINGERS[:-1] + ["X9 D S cap_cmim w=1.14u l=1.145u", ".ends pair"]
+    merged, count = merge(lines)
+    assert count == 4
+    assert "X9 D S cap_cmim w=1.14u l=1.145u" in merged
+    assert sum(line.startswith("X9") for line in merged) == 1
