@@ -1,7 +1,8 @@
 * CTIA
 .subckt ctia VDDA VSS IN VOUT VREF RST NBIAS NCAS PCAS PBIAS
 
-* tail, eight NBIAS units
+* tail, nine NBIAS units
+* The ninth raises the input gm, so that IN sits nearer VREF under a background.
 XMT1 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
 XMT2 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
 XMT3 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
@@ -10,6 +11,7 @@ XMT5 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
 XMT6 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
 XMT7 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
 XMT8 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMT9 tail NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
 
 * input pair, output on the IN side
 XM1 x1 IN tail VSS sg13_hv_nmos w=60u l=1u ng=6     ; weak inversion for gm, 4 MHz loop
@@ -20,8 +22,10 @@ XM3 VOUT NCAS x1 VSS sg13_hv_nmos w=40u l=2u ng=4   ; long L, the NMOS side sets
 XM4 d2 NCAS x2 VSS sg13_hv_nmos w=40u l=2u ng=4
 
 * wide-swing PMOS mirror
-XM5 p1 d2 VDDA VDDA sg13_hv_pmos w=10u l=1u         ; mirror pole above 50 MHz
-XM6 p2 d2 VDDA VDDA sg13_hv_pmos w=10u l=1u
+* Strongly inverted, so its gm is 0.15 of the input pair's and its noise a small share of the
+* output's; its pole stays far above the loop's 4.5 MHz.
+XM5 p1 d2 VDDA VDDA sg13_hv_pmos w=2u l=2u
+XM6 p2 d2 VDDA VDDA sg13_hv_pmos w=2u l=2u
 XM7 VOUT PCAS p1 VDDA sg13_hv_pmos w=10u l=1u
 XM8 d2 PCAS p2 VDDA sg13_hv_pmos w=10u l=1u
 

@@ -40,7 +40,7 @@ XMN4c n4b NCAS n4c VSS sg13_hv_nmos w=0.5u l=8u
 XMN4d n4c NCAS VSS VSS sg13_hv_nmos w=0.5u l=8u
 
 * PCAS leg, 0.25 uA
-XMP5 PCAS PCAS VDDA VDDA sg13_hv_pmos w=0.5u l=10u  ; about 0.3 V across the CTIA mirror
+XMP5 PCAS PCAS VDDA VDDA sg13_hv_pmos w=0.5u l=30u  ; about 0.5 V across the CTIA mirror, 0.15 V over its Vdsat
 XMN5 PCAS ncore VSS VSS sg13_hv_nmos w=5u l=2u
 
 * start-up
