@@ -29,10 +29,15 @@ def trim_line(trim, previous):
     return f".param trim={trim} trim_prev={previous}"
 
 
-def deck(session, code=6554, period=10, pre=10, between=1, trim=16, previous=None, temp=None):
+# pulses at 1 MHz before the first group after a TRIM change: 20 us, at least seven of VGS1's
+# time constants (bench vgs1_settle, row vgs1_settle at 20/7 us)
+SETTLE_PULSES = 20
+
+
+def deck(session, code=6554, period=10, pre=SETTLE_PULSES, between=1, trim=16, previous=None, temp=None):
     """The step bench's text at the given rate and trim code.
 
-    Ten pulses before the first group give TRIM, which moves at 200 ns, its 10 us to settle.
+    The pulses before the first group give TRIM, which moves at 200 ns, time to settle.
     """
     previous = trim if previous is None else previous
     replace = {

@@ -136,23 +136,28 @@ class ChannelTrim:
 
     def packet_reads(self, code, previous, temp):
         # a static code needs no settling time, so its read keeps the step bench's short pre-run
-        pre = 1 if code == previous else 10
+        pre = 1 if code == previous else packet.SETTLE_PULSES
         return packet.read(self.session, f"read_{code}_from_{previous}_at_{temp:g}",
                            trim=code, previous=previous, temp=temp, pre=pre)
 
     def read_step(self, code):
-        """S/H-read step at 27 C; TRIM moves from the last code read, then settles 10 us."""
+        """S/H-read step at 27 C; TRIM moves from the last code read, then settles."""
         reads = self.packet_reads(code, self.previous, TRIM_TEMP)
         self.previous = code
         step = packet.step_from_reads(reads, self.gain, channel="s")
         print(f"code {code:2d}: {step:.4f} mV", flush=True)
         return step
 
-    def settle_check(self, code):
-        """The same code read again, after TRIM moves from the farther end code."""
+    def settle_check(self, code, temp):
+        """Steps of one code at temp, static and after TRIM moves from the farther end code.
+
+        Either end code is an MSB change away from any code the search can keep.
+        """
         far = 0 if code > TOP // 2 else TOP
-        reads = self.packet_reads(code, far, TRIM_TEMP)
-        return packet.step_from_reads(reads, self.gain, channel="s")
+        moved = self.packet_reads(code, far, temp)
+        static = self.packet_reads(code, code, temp)
+        return (packet.step_from_reads(moved, self.gain, channel="s"),
+                packet.step_from_reads(static, self.gain, channel="s"))
 
 
 def print_code(code, step_mv):
@@ -177,13 +182,13 @@ def run_bench():
         print(f"sh_gain_trim = {gain:.6f}", flush=True)
         result = search(trim.read_step)
         lsb_mv = lsb(result)
+        temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
         if os.environ.get("OBELS_SETTLE_CHECK") == "1":
-            again = trim.settle_check(result.code)
-            settle = abs(again - result.step_mv) / lsb_mv
+            moved, static = trim.settle_check(result.code, temp)
+            settle = abs(moved - static) / lsb_mv
             print(f"settle_check_lsb = {settle:.4f}", flush=True)
             if settle > SETTLE_LIMIT_LSB:
                 raise TrimError(f"two reads of code {result.code} differ by {settle:.3f} LSB")
-        temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
         reads = trim.packet_reads(result.code, result.code, temp)
         step = packet.step_from_reads(reads)
     except OutOfRange as error:
