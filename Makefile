@@ -12,7 +12,7 @@ TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 MODEL := build/model
 
-.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots pydeps
+.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots pydeps noise-check
 
 all: rtl
 
@@ -100,6 +100,16 @@ plots: rtl extracted pydeps
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "ctia_loop_plot"\ndeck = "$(PLOTS)/ctia_loop_plot.sp"\n\n[[bench]]\nname = "channel_plot"\ndeck = "$(PLOTS)/channel_plot.sp"\n' > $(PLOTS)/plots.toml
 	$(SIGNOFF) sim $(PLOTS)/plots.toml ctia_loop_plot channel_plot --corner tt -j 2 --out $(PLOTS)/tt
 	$(PYTHON) -m obels.datasheet plots $(PLOTS)/tt
+
+# packet charge noise of 100 seeded transients against its weighted formula at tt (70 CPU minutes, 35 minutes on 2 cores)
+NOISE_CHECK := build/noise_check
+noise-check:
+	@mkdir -p $(NOISE_CHECK)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "noise_check"\ncommand = "$(PYTHON) -m obels.noise_check --bench"\ncell = ["ctia_bias", "ctia", "subtractor", "trim_dac"]\nminutes = 90\n' > $(NOISE_CHECK)/check.toml
+	$(SIGNOFF) sim $(NOISE_CHECK)/check.toml noise_check --corner tt --schematic -j 1 --out $(NOISE_CHECK)/tt
+	@grep -E '^[a-z0-9_]+ = ' $(NOISE_CHECK)/tt/spec/noise_check/tt/command.log > $(NOISE_CHECK)/tt.txt
+	@echo "$(NOISE_CHECK)/tt.txt:"
+	@cat $(NOISE_CHECK)/tt.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
