@@ -111,9 +111,9 @@ def ring(ly, top, name, x0, x1, y0, y1):
 
 def subtractor(ly):
     top = ly.create_cell("subtractor")
-    pitch, lg, wr, hr = 10.38, 10.0, 83.34, 0.75
-    # Two blocks of eleven rows, M1's row in the middle of each: levels A..H run left to right
-    # in the lower block, I..P right to left in the upper one, so the fold node sits at the right.
+    ng, pitch, lg, wr, hr = 4, 20.38, 20.0, 81.82, 0.75
+    # Two blocks of eleven rows, M1's row in the middle of each: levels A..D run left to right
+    # in the lower block, E..H right to left in the upper one, so the fold node sits at the right.
     half = ["diode"] * 5 + ["m1"] + ["diode"] * 5
     kinds = ["dummy"] + half + half + ["dummy"]
     block = [0] + [1] * 11 + [2] * 11 + [0]
@@ -123,31 +123,31 @@ def subtractor(ly):
         nxt = kinds[i + 1] if i + 1 < len(kinds) else None
         y += hr + (0.9 if "dummy" in (kind, nxt) else 0.3)
     y_lo, y_hi = ys[1], ys[-2] + hr
-    xc = [0.15 + pitch * k for k in range(9)]
-    gx = [0.34 + pitch * (k - 1) for k in range(1, 9)]
+    xc = [0.15 + pitch * k for k in range(ng + 1)]
+    gx = [0.34 + pitch * k for k in range(ng)]
     m1a, m1b = (i for i, kind in enumerate(kinds) if kind == "m1")
     diodes = {b: [i for i, k in enumerate(kinds) if k == "diode" and block[i] == b] for b in (1, 2)}
 
-    # rows of eight series gates
+    # rows of four series gates
     for yr in ys:
-        place(top, pcell(ly, "pmosHV", {"w": "6u", "l": "10u", "ng": 8}), 0, yr)
+        place(top, pcell(ly, "pmosHV", {"w": "%gu" % (ng * hr), "l": "%gu" % lg, "ng": ng}), 0, yr)
     box(top, "psd", -0.18, ys[0] - 0.4, wr + 0.18, ys[-1] + hr + 0.4)
 
     # VGS1 gates: one poly column a gate position, contacted in both dummy gaps
     for g in gx:
         box(top, "poly", g, y_lo - 0.48, g + lg, y_hi + 0.48)
-        for x in (g + 2.5, g + 7.5):
+        for x in (g + 5.0, g + 15.0):
             polycon(top, x, y_lo - 0.33)
             polycon(top, x, y_hi + 0.33)
-    box(top, "m1", 0.45, y_lo - 0.48, gx[7] + lg, y_lo - 0.18)     # on VGS1 through the poly
-    box(top, "m1", xc[0] - 0.08, y_hi + 0.18, gx[7] + lg, y_hi + 0.48)
+    box(top, "m1", 0.45, y_lo - 0.48, gx[-1] + lg, y_lo - 0.18)    # on VGS1 through the poly
+    box(top, "m1", xc[0] - 0.08, y_hi + 0.18, gx[-1] + lg, y_hi + 0.48)
     box(top, "m1", xc[0] - 0.08, y_hi, xc[0] + 0.08, y_hi + 0.18)
 
     # inner nodes on Metal2, one column a diffusion strip and block, skipping M1's rows
-    # lower block: VDDA, NPA..NPG, NPH; upper block: VGS1, NPO..NPI, NPH
+    # lower block: VDDA, NPA..NPC, NPD; upper block: VGS1, NPG..NPE, NPD
     for b, k0 in ((1, 1), (2, 0)):
         rows = diodes[b]
-        for k in range(k0, 8):
+        for k in range(k0, ng):
             for i in rows:
                 via1(top, xc[k], ys[i] + hr / 2)
             lo, hi = ys[rows[0]] + hr / 2 - 0.245, ys[rows[-1]] + hr / 2 + 0.245
@@ -161,26 +161,26 @@ def subtractor(ly):
             wire(top, "m2", xc[0] - 0.15, yl, xj + 0.15, yl, 0.3)
             wire(top, "m2", xc[0] - 0.15, yh, xj + 0.15, yh, 0.3)
             wire(top, "m2", xj, yl, xj, yh, 0.3)
-    wire(top, "m2", xc[8], ys[1] + hr / 2 - 0.245, xc[8], ys[-2] + hr / 2 + 0.245, 0.3)
+    wire(top, "m2", xc[ng], ys[1] + hr / 2 - 0.245, xc[ng], ys[-2] + hr / 2 + 0.245, 0.3)
     for i in diodes[1] + diodes[2]:
-        via1(top, xc[8], ys[i] + hr / 2)
+        via1(top, xc[ng], ys[i] + hr / 2)
 
-    # N8 from M1's lower row to its upper one, beside the NPH column
-    xn = xc[8] + 0.6
+    # N4 from M1's lower row to its upper one, beside the NPD column
+    xn = xc[ng] + 0.6
     for i in (m1a, m1b):
-        box(top, "m1", xc[8] - 0.08, ys[i] + 0.18, xn + 0.145, ys[i] + 0.57)
+        box(top, "m1", xc[ng] - 0.08, ys[i] + 0.18, xn + 0.145, ys[i] + 0.57)
         via1(top, xn, ys[i] + hr / 2, m1=False)
     wire(top, "m2", xn, ys[m1a] + hr / 2 - 0.245, xn, ys[m1b] + hr / 2 + 0.245, 0.3)
 
     # dummy rows: every gate and diffusion on VDDA, with an ntap row outside
-    xr = xc[8] + 1.0
+    xr = xc[ng] + 1.0
     for yr, s in ((ys[0], -1), (ys[-1] + hr, 1)):
         for g in gx:
             box(top, "poly", g, yr, g + lg, yr + s * 0.42)
-            for x in (g + 2.5, g + 7.5):
+            for x in (g + 5.0, g + 15.0):
                 polycon(top, x, yr + s * 0.27)
         box(top, "m1", xc[0] - 0.08, yr - s * 0.05, xr + 0.4, yr + s * 0.7)
-        place(top, pcell(ly, "ntap1", {"w": "83.34u", "l": "1u"}), 0, yr + s * 0.6 - (1.0 if s < 0 else 0))
+        place(top, pcell(ly, "ntap1", {"w": "%gu" % wr, "l": "1u"}), 0, yr + s * 0.6 - (1.0 if s < 0 else 0))
     # VDDA: the lower block's sources at the left, both dummy rows joined at the right
     box(top, "m1", -0.3, ys[0] - 0.7, xc[0] + 0.08, ys[11] + hr)
     box(top, "m1", xr, ys[0] - 0.7, xr + 0.4, ys[-1] + hr + 0.7)
