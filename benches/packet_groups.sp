@@ -1,12 +1,14 @@
 * Dark packet groups
 .param clk=100n n0=5
-.param s0={n0 + npre*p + 1} glen={20 + 4*p + nb*p}
+.param s0={n0 + nidle + npre*p + 1} glen={20 + 4*p + nb*p}
+.param tidle={(n0 + nidle)*clk} en0={nidle > 0 ? 0 : 1}
 .param s1={s0 + glen} s2={s0 + 2*glen} s3={s0 + 3*glen} nend={s0 + 3*glen + 26 + 4*p}
 
 * group edges
 * Times count falling clock edges (100 ns) from t = 0, and RST_N opens at edge 5. The bench
-* sets code, the pulse period p in clocks (10 at 1 MHz, 2 at 5 MHz), npre pulses before the
-* first group and nb pulses between groups, all with RST closed.
+* sets code, the pulse period p in clocks (10 at 1 MHz, 2 at 5 MHz), nidle clocks with CODE at 0
+* after RST_N opens (a wait for TRIM to settle), npre pulses before the first group and nb
+* pulses between groups, all with RST closed.
 * Each group stops CODE synchronously right after a pulse (edge s), so every packet runs its
 * full clock and the accumulator keeps its phase. RST opens at s+2, the first read is at s+10,
 * CODE returns at s+11, stops again after the fourth packet at s+11+4p, the second read is at
@@ -15,7 +17,7 @@
 .param a0={s0*clk} a1={s1*clk} a2={s2*clk} a3={s3*clk}
 .param q={4*p*clk}
 
-VEN EN 0 PWL(0 1
+VEN EN 0 PWL(0 {en0} {tidle} {en0} {tidle+1n} 1
 + {a0} 1 {a0+1n} 0 {a0+11*clk} 0 {a0+11*clk+1n} 1 {a0+11*clk+q} 1 {a0+11*clk+q+1n} 0 {a0+20*clk+q} 0 {a0+20*clk+q+1n} 1
 + {a1} 1 {a1+1n} 0 {a1+11*clk} 0 {a1+11*clk+1n} 1 {a1+11*clk+q} 1 {a1+11*clk+q+1n} 0 {a1+20*clk+q} 0 {a1+20*clk+q+1n} 1
 + {a2} 1 {a2+1n} 0 {a2+11*clk} 0 {a2+11*clk+1n} 1 {a2+11*clk+q} 1 {a2+11*clk+q+1n} 0 {a2+20*clk+q} 0 {a2+20*clk+q+1n} 1

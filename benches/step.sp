@@ -2,7 +2,7 @@
 .include benches/channel_fixture.sp
 * One pulse before the first group and one between groups: the trim code is static here, so
 * nothing needs the 10 us that a TRIM change does. The step read the same to 0.1 uV with 10 and 2.
-.param vref=1.0 code=6554 p=10 npre=1 nb=1
+.param vref=1.0 code=6554 p=10 npre=1 nb=1 nidle=0
 .param trim=16 trim_prev=16
 VREF VREFS 0 {vref}
 .include benches/packet_groups.sp

@@ -1,7 +1,7 @@
 """Dark packet reads: four groups of four packets, each from reset (benches/step.sp)."""
 
 STEP_BENCH = "benches/step.sp"
-RATE_LINE = ".param vref=1.0 code=6554 p=10 npre=1 nb=1"
+RATE_LINE = ".param vref=1.0 code=6554 p=10 npre=1 nb=1 nidle=0"
 TRIM_LINE = ".param trim=16 trim_prev=16"
 GROUPS = 4
 PACKETS = 16
@@ -20,28 +20,29 @@ def step_from_reads(reads, gain=1.0, channel="v"):
     return total / gain / PACKETS * 1e3
 
 
-def rate_line(code, period, pre, between):
-    """The bench's rate parameters: code, clocks between pulses, pulses before and between groups."""
-    return f".param vref=1.0 code={code} p={period} npre={pre} nb={between}"
+def rate_line(code, period, pre, between, idle=0):
+    """The bench's rate parameters: code, clocks between pulses, pulses before and between
+    groups, and idle clocks before the first pulse."""
+    return f".param vref=1.0 code={code} p={period} npre={pre} nb={between} nidle={idle}"
 
 
 def trim_line(trim, previous):
     return f".param trim={trim} trim_prev={previous}"
 
 
-# pulses at 1 MHz before the first group after a TRIM change: 20 us, at least seven of VGS1's
-# time constants (bench vgs1_settle, row vgs1_settle at 20/7 us)
-SETTLE_PULSES = 20
+# idle clocks after a TRIM change: 20 us, at least seven of VGS1's time constants (bench
+# vgs1_settle, row vgs1_settle at 20/7 us)
+SETTLE_CLOCKS = 200
 
 
-def deck(session, code=6554, period=10, pre=SETTLE_PULSES, between=1, trim=16, previous=None, temp=None):
+def deck(session, code=6554, period=10, pre=1, between=1, idle=0, trim=16, previous=None, temp=None):
     """The step bench's text at the given rate and trim code.
 
-    The pulses before the first group give TRIM, which moves at 200 ns, time to settle.
+    TRIM moves from previous to trim at 200 ns; idle clocks with CODE at 0 give it time to settle.
     """
     previous = trim if previous is None else previous
     replace = {
-        RATE_LINE: rate_line(code, period, pre, between),
+        RATE_LINE: rate_line(code, period, pre, between, idle),
         TRIM_LINE: trim_line(trim, previous),
     }
     return session.deck(STEP_BENCH, replace, temp)

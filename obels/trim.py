@@ -135,10 +135,11 @@ class ChannelTrim:
         return self.gain
 
     def packet_reads(self, code, previous, temp):
-        # a static code needs no settling time, so its read keeps the step bench's short pre-run
-        pre = 1 if code == previous else packet.SETTLE_PULSES
+        # a static code needs no settling time; a changed one waits with CODE at 0, which takes
+        # the simulator far fewer steps than a wait with pulses
+        idle = 0 if code == previous else packet.SETTLE_CLOCKS
         return packet.read(self.session, f"read_{code}_from_{previous}_at_{temp:g}",
-                           trim=code, previous=previous, temp=temp, pre=pre)
+                           trim=code, previous=previous, temp=temp, idle=idle)
 
     def read_step(self, code):
         """S/H-read step at 27 C; TRIM moves from the last code read, then settles."""

@@ -30,7 +30,8 @@ def test_missing_group_fails():
 
 
 def test_rate_line_replaces_the_bench_line():
-    assert packet.rate_line(32768, 2, 50, 50) == ".param vref=1.0 code=32768 p=2 npre=50 nb=50"
+    assert packet.rate_line(32768, 2, 50, 50) == ".param vref=1.0 code=32768 p=2 npre=50 nb=50 nidle=0"
+    assert packet.rate_line(6554, 10, 1, 1, 200) == ".param vref=1.0 code=6554 p=10 npre=1 nb=1 nidle=200"
     assert packet.RATE_LINE == packet.rate_line(6554, 10, 1, 1)
 
 
