@@ -238,9 +238,12 @@ def source_of(run, row, bench):
     are "extracted core" when they simulate a drawn cell's extracted netlist."""
     if row.netlist == "layout":
         return "extracted"
-    if row.netlist == "configured":
-        return "RTL and routed netlist"
     cells = sorted((run.folder / "spec" / bench).glob("*/cells.spice"))
+    if row.netlist == "configured":
+        # a deck whose every cell is a drawn one's extracted netlist, or a command with no cells
+        if cells and any(DRAWN_SUBCIRCUIT.search(path.read_text()) for path in cells):
+            return "extracted"
+        return "RTL and routed netlist"
     if not cells:
         raise DatasheetError(f"no cells.spice under {run.folder}/spec/{bench}")
     extracted = any(key.startswith("build/extracted/") for key in run.report.get("inputs", {}))

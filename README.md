@@ -36,7 +36,7 @@ The subtractor, the trim DAC and the level shifter are drawn (`layout/draw_core.
 channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
 wiring capacitance. The CTIA, its bias and the sample-and-hold are schematics with estimated
 wire loads. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` (the run of `make test`); the last column names the bench that
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit da4bb94; the last column names the bench that
 `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt (3.3 V, 27 C), ss
 (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic, 85 C, best-case
 passives). signoff labels every row of this configuration "on the schematic", since each run
@@ -45,30 +45,33 @@ subcircuits of the three drawn cells.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| whole-channel residue error | +-5 mV | -0.24 mV | -0.46 mV | +0.70 mV | `channel` |
-| analog power at 3.3 V | 80 uW | 45.4 uW | | | `channel` |
-| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.25 / 50.22 / 50.18 mV | code 23: 50.21 / 50.19 / 50.15 mV | code 9: 50.25 / 50.23 / 50.21 mV | `step_trimmed` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.37 / 0.36 / 0.35% | | | `step` |
-| packet change 1 to 5 MHz | 0.5% | 0.00006% | 0.0004% | 0.019% | `rate` |
-| CTIA DC gain | 60 dB | 79.2 dB | 82.0 dB | 77.9 dB | `ctia_loop` |
-| CTIA phase margin | 60 deg | 84.6 deg | 84.4 deg | 84.8 deg | `ctia_loop` |
+| whole-channel residue error | +-5 mV | -0.31 mV | -0.55 mV | +0.67 mV | `channel` |
+| residue error at 50 nA, code 32768 (200 packets at 5 MHz), own row | +-5 mV | -3.35 mV | -3.42 mV | -2.42 mV | `channel_max_rate` |
+| analog power at 3.3 V | 80 uW | 48.5 uW | | | `channel` |
+| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.12 / 50.09 / 50.06 mV | code 23: 50.05 / 50.03 / 50.00 mV | code 9: 50.10 / 50.10 / 50.09 mV | `step_trimmed` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.37 / 0.35 / 0.33% | | | `step` |
+| packet change 1 to 5 MHz | 0.5% | 0.0001% | 0.0004% | 0.020% | `rate` |
+| CTIA DC gain | 60 dB | 78.5 dB | 81.4 dB | 77.2 dB | `ctia_loop` |
+| CTIA phase margin | 60 deg | 83.4 deg | 83.2 deg | 83.6 deg | `ctia_loop` |
 | CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `ctia_startup` |
-| CTIA swing above VREF | 1.0 V at ss | | 1.71 V | | `ctia_swing` |
-| output noise, estimate | 700 uV (stretch) | 849 uV | 770 uV | 946 uV | `noise` |
-| model residue less transistor residue | +-3 mV | +0.38 mV | -0.02 mV | +0.91 mV | `model` |
+| CTIA swing above VREF | 1.0 V at ss | | 1.55 V | | `ctia_swing` |
+| output noise, estimate (not met, out of reach) | 700 uV (stretch) | 1058 uV | 973 uV | 1155 uV | `noise` |
+| model residue less transistor residue | +-3 mV | +0.51 mV | +0.12 mV | +1.14 mV | `model` |
 | accumulator bench failures, setup / hold slack over the slow and fast corners, routed violations | 0 / 0 ns / 0 ns / 0 | 0 / 4.38 ns / 0.106 ns / 0 | | | `pfm_bench`, `pfm_flow` |
 
 The project's own rows, from its design reviews, are met at every corner: room below VREF at
 least 0.31 V (0.25 V), S/H range error at most 0.24% (1%), S/H gain match at most 0.046%
-(0.3%), SHOUT against VOUT residue within 0.38 mV (2 mV) and a read gap of 247 ns (200 ns).
+(0.3%), SHOUT against VOUT residue within 0.38 mV (2 mV), a read gap of 247 ns (200 ns) and
+VGS1's time constant after an MSB change of TRIM at most 2.39 us (2.85 us, a seventh of the
+trim's 20 us wait).
 
 Each drawn cell is signed off on its own (`make layout`) with zero DRC errors, an LVS match, and
 one row on the extracted cell at every corner:
 
 | cell | area | row | limit | worst over tt, ss, ff |
 |---|---|---|---|---|
-| subtractor | 2935 um2 | packet charge change between 1 and 5 MHz | 0.5% | 0.052% (ss) |
-| trim_dac | 8028 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.8% (ss, 85 C) |
+| subtractor | 2696 um2 | packet charge change between 1 and 5 MHz | 0.5% | 0.014% (ss) |
+| trim_dac | 8028 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.5% (ss, 85 C) |
 | level_shifter | 230 um2 | pulse width change between 1 and 5 MHz | +-0.5 ns | 0.0003 ns (tt) |
 
 The accumulator's rows come from its Icarus benches (`rtl/tb/`: a self-checking bench against a
@@ -76,17 +79,20 @@ reference model at codes 0 to 65535 with code changes and resets in mid-run, and
 from unknown state that fails on any unknown output) and from `flow/run.sh`, which takes it
 through the kit's stock OpenROAD flow on sg13g2_stdcell (slow and fast corners, a 5% derate in
 the SDC, a 100 ns clock) and reads the routed database: 207 cells, 2656 um2 of cells in a
-102.7 x 105.8 um die. Areas are reported only. The output noise is an estimate: ngspice has no periodic noise
-analysis, so the integrator's continuous-time `.noise` over 12.5 kHz to 1 GHz is added to hand
-terms for the reset kT/C, the S/H's kT/C and the packets' own charge noise (see
-`benches/noise.sp`). Rows not yet met, and the parts not yet built, are listed in
+102.7 x 105.8 um die. Areas are reported only. The output noise is an estimate: ngspice has no
+periodic noise analysis, so the integrator's continuous-time `.noise` over 12.5 kHz to 1 GHz is
+added to the reset kT/C, the S/H's kT/C and the packets' charge noise, which `obels/noise.py`
+takes from `.noise` of M1's drain current weighted by the residue run's 76 packets
+(`benches/noise.sp`). The packets' term alone is 846 to 955 uV, so the stretch row of 700 uV is
+out of reach with this packet; the design notes give the attempts and the trade of noise against
+power. Rows not yet met, and the parts not yet built, are listed in
 `signoff/pending`; `make test` prints that list. The design notes hold the crossing runs, the
 packet mismatch by source and the attempts on the stretch rows.
 
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP and R3 OSDI
-models), Icarus Verilog 13 (for ngspice's `d_cosim`), Python 3 with pytest, a Python with
+models), Icarus Verilog 13 (for ngspice's `d_cosim`), Python 3 with pytest and NumPy, a Python with
 KLayout's `klayout.db` module (`$PYTHON_EXE`), GNU make, and `signoff`, the sign-off command that
 judges the benches against the specification's limits and runs DRC (KLayout), LVS and
 extraction (Magic and Netgen) on the drawn cells.
@@ -106,7 +112,9 @@ the schematic's devices (`layout/merge_fingers.py`), the netlists that every ben
 `make trim CORNER=ss` runs the production trim at 27 C and writes the code and the step to
 `build/trim/ss.txt`. `make corners` runs `signoff run` on the channel alone. `make test` runs
 the unit tests and then `signoff run` on every configuration in `signoff/`, even after one has
-failed. CI runs `.ci/run`, which installs pytest and runs `make test`.
+failed. CI runs `.ci/run`, which installs pytest and NumPy and runs `make test`. `make
+noise-check` runs the seeded transient check of the packets' noise term at tt (about 70
+CPU-minutes, outside CI) and writes its figures to `build/noise_check/tt.txt`.
 
 ## Operation
 
@@ -122,6 +130,15 @@ CODE to 0 on a falling clock edge: a pulse already under way runs its full clock
 pulse starts. Read VOUT, or sample it onto SHOUT, at least 0.2 us after the last pulse. Use
 RST_N only for the reset phase, since pulling it low during a pulse cuts that packet short.
 
+TRIM is static in use. After a change of TRIM, wait at least 20 us before a packet is read:
+VGS1, the gate line of the packet source, settles with a time constant of up to 2.4 us. VB also
+biases the n-well of the subtractor's switches, so it carries that well's junction (about 10 fF)
+and must be driven, never left to float. The residue error grows with the background, from
+-0.3 mV at 20 nA to -3.4 mV at 50 nA with code 32768 (the worst over tt, ss and ff, extracted
+core): under a background the integrator's input sits a few tenths of a mV below VREF, which
+both lags the final read and changes the charge that the switches' common node adds to every
+packet.
+
 The sample-and-hold tracks while SAMPLE is high and holds when it falls. When SAMPLE rises,
 the follower's start draws about 120 nA from VOUT for some 0.3 us, which moves VOUT by up to
 10 mV until the follower has settled (no charge is lost from Cf), so read VOUT only at the end of
@@ -133,7 +150,7 @@ the trim measures it from a VREF step of -0.2 V with RST closed.
 
 `make model` predicts a 10 ms frame in which the photocurrent rises in twenty steps of 0.2% of a
 20 nA background, one step every 0.5 ms. The code is set once for each pixel from the
-background, code = round(Ib / (Cf x packet x 10 MHz) x 65536), which is 13043 at tt. It is held
+background, code = round(Ib / (Cf x packet x 10 MHz) x 65536), which is 13075 at tt. It is held
 through the frame, so every window holds the same number of packets and the packet's own error
 cancels between windows. Each step holds four windows of 125 us (1250 clocks). The times below
 are falling clock edges from the window's start:
@@ -151,11 +168,11 @@ are falling clock edges from the window's start:
 One background-only window comes before the frame and serves as the reference. Each window's
 current is recovered as (read - reset read, divided by the S/H gain, plus N x packet) x Cf /
 122.9 us, where N is the accumulator's count. Each step's value is the mean of its four windows
-less the reference. At tt the output stays between VREF and VREF + 0.57 V, inside the S/H's
+less the reference. At tt the output stays between VREF and VREF + 0.55 V, inside the S/H's
 input range and the CTIA's measured swing. The model reports any window outside the measured
 limits as clipped and gives no result for that frame. Its figures are the model's: at tt every
-step is recovered within 0.48% of a step, with 2.5% of a step of noise (an estimate), and the
-packet's spread before trim (0.36%) is a fixed pattern that each pixel's background window
+step is recovered within 0.48% of a step, with 3.5% of a step of noise (an estimate), and the
+packet's spread before trim (0.35%) is a fixed pattern that each pixel's background window
 removes. `make model` and the plots of `make trim-sweep` and `make plots` need matplotlib,
 which their `pydeps` step installs with pip where it is missing; `make datasheet` writes
 `docs/datasheet.md` from the last `signoff run` of every configuration and the model's frame.

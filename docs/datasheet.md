@@ -68,6 +68,15 @@ CODE to 0 on a falling clock edge: a pulse already under way runs its full clock
 pulse starts. Read VOUT, or sample it onto SHOUT, at least 0.2 us after the last pulse. Use
 RST_N only for the reset phase, since pulling it low during a pulse cuts that packet short.
 
+TRIM is static in use. After a change of TRIM, wait at least 20 us before a packet is read:
+VGS1, the gate line of the packet source, settles with a time constant of up to 2.4 us. VB also
+biases the n-well of the subtractor's switches, so it carries that well's junction (about 10 fF)
+and must be driven, never left to float. The residue error grows with the background, from
+-0.3 mV at 20 nA to -3.4 mV at 50 nA with code 32768 (the worst over tt, ss and ff, extracted
+core): under a background the integrator's input sits a few tenths of a mV below VREF, which
+both lags the final read and changes the charge that the switches' common node adds to every
+packet.
+
 The sample-and-hold tracks while SAMPLE is high and holds when it falls. When SAMPLE rises,
 the follower's start draws about 120 nA from VOUT for some 0.3 us, which moves VOUT by up to
 10 mV until the follower has settled (no charge is lost from Cf), so read VOUT only at the end of
@@ -79,7 +88,7 @@ the trim measures it from a VREF step of -0.2 V with RST closed.
 
 `make model` predicts a 10 ms frame in which the photocurrent rises in twenty steps of 0.2% of a
 20 nA background, one step every 0.5 ms. The code is set once for each pixel from the
-background, code = round(Ib / (Cf x packet x 10 MHz) x 65536), which is 13043 at tt. It is held
+background, code = round(Ib / (Cf x packet x 10 MHz) x 65536), which is 13075 at tt. It is held
 through the frame, so every window holds the same number of packets and the packet's own error
 cancels between windows. Each step holds four windows of 125 us (1250 clocks). The times below
 are falling clock edges from the window's start:
@@ -97,11 +106,11 @@ are falling clock edges from the window's start:
 One background-only window comes before the frame and serves as the reference. Each window's
 current is recovered as (read - reset read, divided by the S/H gain, plus N x packet) x Cf /
 122.9 us, where N is the accumulator's count. Each step's value is the mean of its four windows
-less the reference. At tt the output stays between VREF and VREF + 0.57 V, inside the S/H's
+less the reference. At tt the output stays between VREF and VREF + 0.55 V, inside the S/H's
 input range and the CTIA's measured swing. The model reports any window outside the measured
 limits as clipped and gives no result for that frame. Its figures are the model's: at tt every
-step is recovered within 0.48% of a step, with 2.5% of a step of noise (an estimate), and the
-packet's spread before trim (0.36%) is a fixed pattern that each pixel's background window
+step is recovered within 0.48% of a step, with 3.5% of a step of noise (an estimate), and the
+packet's spread before trim (0.35%) is a fixed pattern that each pixel's background window
 removes. `make model` and the plots of `make trim-sweep` and `make plots` need matplotlib,
 which their `pydeps` step installs with pip where it is missing; `make datasheet` writes
 `docs/datasheet.md` from the last `signoff run` of every configuration and the model's frame.
@@ -112,30 +121,32 @@ Min and max are taken over every corner and temperature that the row was run at,
 
 | parameter | min | typ (tt) | max | unit | limit | from | run |
 |---|---|---|---|---|---|---|---|
-| integrator-output step of one packet, with the trim code found by the production search at 27 C, extracted core | 50.154 (ss, 85 C) | 50.216 | 50.248 (tt, -20 C) | mV | at least 48.5, at most 51.5 | extracted core | `signoff run signoff/obels.toml`, bench `step_trimmed` |
-| packet step before trim at the mid trim code, fixed-seed mismatch, extracted core | 0.35124 (tt, 85 C) | 0.36194 | 0.37345 (tt, -20 C) | % (sigma/mean) | at most 1 | extracted core | `signoff run signoff/obels.toml`, bench `step` |
-| stretch: packet mismatch of 0.5% | 0.35124 (tt, 85 C) | 0.36194 | 0.37345 (tt, -20 C) | % (sigma/mean) | at most 0.5 | extracted core | `signoff run signoff/obels.toml`, bench `step` |
-| magnitude of the packet change between pulse rates of 1 MHz and 5 MHz | 6e-05 (tt) | 6e-05 | 0.01939 (ff) | % | at most 0.5 | extracted core | `signoff run signoff/obels.toml`, bench `rate` |
-| residue after 40 us of 20 nA less 1.9 MHz of packets, minus (photocurrent x time - packets x measured packet) / Cf | -0.2417 (tt) | -0.2417 | -0.2417 (tt) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| the same whole-channel residue error at every corner | -0.4632 (ss) | -0.2417 | 0.7004 (ff) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| mean power from the 3.3 V supply over the whole-channel run | 45.361 (tt) | 45.361 | 45.361 (tt) | uW | at most 80 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| CTIA open-loop DC gain with the detector and feedback load | 77.902 (ff) | 79.19 | 82.033 (ss) | dB | at least 60 | schematic | `signoff run signoff/obels.toml`, bench `ctia_loop` |
-| phase margin of the CTIA loop with the detector and feedback load | 84.351 (ss) | 84.615 | 84.752 (ff) | deg | at least 60 | schematic | `signoff run signoff/obels.toml`, bench `ctia_loop` |
+| integrator-output step of one packet, with the trim code found by the production search at 27 C, extracted core | 49.996 (ss, 85 C) | 50.091 | 50.12 (tt, -20 C) | mV | at least 48.5, at most 51.5 | extracted core | `signoff run signoff/obels.toml`, bench `step_trimmed` |
+| packet step before trim at the mid trim code, fixed-seed mismatch, extracted core | 0.32785 (tt, 85 C) | 0.35176 | 0.37476 (tt, -20 C) | % (sigma/mean) | at most 1 | extracted core | `signoff run signoff/obels.toml`, bench `step` |
+| stretch: packet mismatch of 0.5% | 0.32785 (tt, 85 C) | 0.35176 | 0.37476 (tt, -20 C) | % (sigma/mean) | at most 0.5 | extracted core | `signoff run signoff/obels.toml`, bench `step` |
+| magnitude of the packet change between pulse rates of 1 MHz and 5 MHz | 0.00014 (tt) | 0.00014 | 0.02002 (ff) | % | at most 0.5 | extracted core | `signoff run signoff/obels.toml`, bench `rate` |
+| residue after 40 us of 20 nA less 1.9 MHz of packets, minus (photocurrent x time - packets x measured packet) / Cf | -0.3087 (tt) | -0.3087 | -0.3087 (tt) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
+| the same whole-channel residue error at every corner | -0.5474 (ss) | -0.3087 | 0.6688 (ff) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
+| mean power from the 3.3 V supply over the whole-channel run | 48.521 (tt) | 48.521 | 48.521 (tt) | uW | at most 80 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
+| CTIA open-loop DC gain with the detector and feedback load | 77.225 (ff) | 78.514 | 81.437 (ss) | dB | at least 60 | schematic | `signoff run signoff/obels.toml`, bench `ctia_loop` |
+| phase margin of the CTIA loop with the detector and feedback load | 83.162 (ss) | 83.431 | 83.559 (ff) | deg | at least 60 | schematic | `signoff run signoff/obels.toml`, bench `ctia_loop` |
 | CTIA bias current after supply ramps from 0 V (fast and slow), over the design current of the running state; the value farthest from 1 | 1 (tt) | 1 | 1 (tt) | ratio | at least 0.9, at most 1.1 | schematic | `signoff run signoff/obels.toml`, bench `ctia_startup` |
-| CTIA output swing over which the integrator stays linear | 1.7055 (ss) | not run at tt | 1.7055 (ss) | V | at least 1 | schematic | `signoff run signoff/obels.toml`, bench `ctia_swing` |
-| estimate from .noise, reset kT/C included | 769.64 (ss) | 849.48 | 946.07 (ff) | uV rms | at most 700 | extracted core | `signoff run signoff/obels.toml`, bench `noise` |
-| model residue minus transistor residue on the whole-channel run, model parameters from the same corner | -0.0241 (ss) | 0.3764 | 0.9131 (ff) | mV | at least -3, at most 3 | extracted core | `signoff run signoff/obels.toml`, bench `model` |
+| CTIA output swing over which the integrator stays linear | 1.5453 (ss) | not run at tt | 1.5453 (ss) | V | at least 1 | schematic | `signoff run signoff/obels.toml`, bench `ctia_swing` |
+| estimate from .noise, reset kT/C included | 972.99 (ss) | 1057.7 | 1155.4 (ff) | uV rms | at most 700 | extracted core | `signoff run signoff/obels.toml`, bench `noise` |
+| model residue minus transistor residue on the whole-channel run, model parameters from the same corner | 0.1188 (ss) | 0.5132 | 1.1355 (ff) | mV | at least -3, at most 3 | extracted core | `signoff run signoff/obels.toml`, bench `model` |
 | self-checking bench and reset test in Icarus: failed checks and unknown outputs | 0 (tt) | 0 | 0 (tt) | count | at most 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_bench` |
 | worst setup slack of the routed accumulator at the slow and fast corners | 4.379 (tt) | 4.379 | 4.379 (tt) | ns | at least 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
 | worst hold slack of the routed accumulator at the slow and fast corners | 0.106 (tt) | 0.106 | 0.106 (tt) | ns | at least 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
 | routing, antenna and DRC violations of the routed accumulator | 0 (tt) | 0 | 0 (tt) | count | at most 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
-| linear room of the CTIA below VREF, where the dark packet reads go | 0.31157 (ff) | 0.43259 | 0.52024 (ss) | V | at least 0.25 | schematic | `signoff run signoff/obels.toml`, bench `ctia_swing` |
+| linear room of the CTIA below VREF, where the dark packet reads go | 0.31279 (ff) | 0.43356 | 0.52133 (ss) | V | at least 0.25 | schematic | `signoff run signoff/obels.toml`, bench `ctia_swing` |
 | worst incremental gain error of the sample-and-hold from VREF - 0.25 V to VREF + 1.0 V | 0.076346 (ff, 27 C) | 0.098008 | 0.23536 (ss, -20 C) | % | at most 1 | schematic | `signoff run signoff/obels.toml`, bench `sample_hold` |
-| S/H gain at VREF against VREF - 0.2 V, read as the trim reads it | 0.017986 (tt) | 0.017986 | 0.045549 (ff) | % | at most 0.3 | extracted core | `signoff run signoff/obels.toml`, bench `sh_gain` |
-| residue read on SHOUT less the residue read on VOUT | -0.3181 (ss) | 0.2455 | 0.3795 (ff) | mV | at least -2, at most 2 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
+| S/H gain at VREF against VREF - 0.2 V, read as the trim reads it | 0.019446 (tt) | 0.019446 | 0.046197 (ff) | % | at most 0.3 | extracted core | `signoff run signoff/obels.toml`, bench `sh_gain` |
+| residue read on SHOUT less the residue read on VOUT | -0.3804 (ss) | 0.1905 | 0.3457 (ff) | mV | at least -2, at most 2 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
+| the residue error of the 40 us run at 50 nA with code 32768 (5 MHz of packets, 200 packets), read as the residue row reads it | -3.4248 (ss) | -3.3547 | -2.4173 (ff) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel_max_rate` |
+| time constant of VGS1 after an MSB change of TRIM, at most a seventh of the trim's 20 us wait (obels/packet.py) | 1.8845 (ss) | 2.1013 | 2.387 (ff) | us | at most 2.85 | extracted | `signoff run signoff/obels.toml`, bench `vgs1_settle` |
 | quiet gap from the last counted pulse to the residue read | 247.33 (ss) | 247.37 | 247.39 (ff) | ns | at least 200 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| packet charge change of the subtractor alone between pulse rates of 1 MHz and 5 MHz | 0.014942 (ff) | 0.016099 | 0.051897 (ss) | % | at most 0.5 | extracted | `signoff run signoff/subtractor.toml`, bench `subtractor` |
-| the smaller of the DAC's range below IREF at code 0 and above it at code 31 | 21.834 (ss, 85 C) | 22.067 | 22.255 (ff, 27 C) | % | at least 20 | extracted | `signoff run signoff/trim_dac.toml`, bench `dac_range` |
+| packet charge change of the subtractor alone between pulse rates of 1 MHz and 5 MHz | 0.003194 (ff) | 0.0037682 | 0.014358 (ss) | % | at most 0.5 | extracted | `signoff run signoff/subtractor.toml`, bench `subtractor` |
+| the smaller of the DAC's range below IREF at code 0 and above it at code 31 | 21.46 (ss, 85 C) | 21.77 | 22.09 (ff, -20 C) | % | at least 20 | extracted | `signoff run signoff/trim_dac.toml`, bench `dac_range` |
 | change of the switch pulse width between pulse rates of 1 MHz and 5 MHz, 0.5% of a packet | -0.000243 (ss) | 0.0002997 | 0.0002997 (tt) | ns | at least -0.5, at most 0.5 | extracted | `signoff run signoff/level_shifter.toml`, bench `level_shifter` |
 
 Verdicts of these runs: `signoff run signoff/obels.toml` PASS, `signoff run signoff/subtractor.toml` PASS, `signoff run signoff/trim_dac.toml` PASS, `signoff run signoff/level_shifter.toml` PASS. OPEN means that every failed or unmeasured row is on the project's pending list.
@@ -146,7 +157,7 @@ Each drawn cell's area is reported only and has no limit. The figures come from 
 
 | cell | area | extracted wiring | DRC | LVS |
 |---|---|---|---|---|
-| subtractor | 2935 um2 | 219 fF | pass | pass |
+| subtractor | 2696 um2 | 214 fF | pass | pass |
 | trim_dac | 8028 um2 | 1301 fF | pass | pass |
 | level_shifter | 230 um2 | 10 fF | pass | pass |
 
@@ -182,26 +193,26 @@ The model (`make model`) predicts a 10 ms frame with twenty signal steps riding 
 
 | step | current_na | packets | vout_read_v | vout_top_v | vout_bottom_v | recovered_steps | error_share |
 |---|---|---|---|---|---|---|---|
-| 1 | 20.04 | 243 | 0.104868 | 0.104868 | 2.5e-05 | 1.00007 | 6.75371e-05 |
-| 2 | 20.08 | 243 | 0.129437 | 0.129437 | 2.5e-05 | 2.00015 | 0.000153001 |
-| 3 | 20.12 | 243 | 0.154007 | 0.154007 | 2.5e-05 | 3.00026 | 0.000256391 |
-| 4 | 20.16 | 243 | 0.178577 | 0.178577 | 2.5e-05 | 4.00038 | 0.000377708 |
-| 5 | 20.2 | 243 | 0.203148 | 0.203148 | 2.5e-05 | 5.00052 | 0.000516952 |
-| 6 | 20.24 | 243 | 0.227719 | 0.227719 | 2.5e-05 | 6.00067 | 0.000674122 |
-| 7 | 20.28 | 243 | 0.252291 | 0.252291 | 2.5e-05 | 7.00085 | 0.00084922 |
-| 8 | 20.32 | 243 | 0.276863 | 0.276863 | 2.5e-05 | 8.00104 | 0.00104224 |
-| 9 | 20.36 | 243 | 0.301435 | 0.301435 | 2.5e-05 | 9.00125 | 0.00125319 |
-| 10 | 20.4 | 243 | 0.326008 | 0.326008 | 2.5e-05 | 10.0015 | 0.00148207 |
-| 11 | 20.44 | 243 | 0.350582 | 0.350582 | 2.5e-05 | 11.0017 | 0.00172887 |
-| 12 | 20.48 | 243 | 0.375155 | 0.375155 | 2.5e-05 | 12.002 | 0.00199361 |
-| 13 | 20.52 | 243 | 0.39973 | 0.39973 | 2.5e-05 | 13.0023 | 0.00227626 |
-| 14 | 20.56 | 243 | 0.424304 | 0.424304 | 2.5e-05 | 14.0026 | 0.00257685 |
-| 15 | 20.6 | 243 | 0.448879 | 0.448879 | 2.5e-05 | 15.0029 | 0.00289536 |
-| 16 | 20.64 | 243 | 0.473455 | 0.473455 | 2.5e-05 | 16.0032 | 0.00323179 |
-| 17 | 20.68 | 243 | 0.498031 | 0.498031 | 2.5e-05 | 17.0036 | 0.00358616 |
-| 18 | 20.72 | 243 | 0.522607 | 0.522607 | 2.5e-05 | 18.004 | 0.00395845 |
-| 19 | 20.76 | 243 | 0.547184 | 0.547184 | 2.5e-05 | 19.0043 | 0.00434867 |
-| 20 | 20.8 | 243 | 0.571762 | 0.571762 | 2.5e-05 | 20.0048 | 0.00475681 |
+| 1 | 20.04 | 244 | 0.0842252 | 0.0842252 | 2.5e-05 | 1.00006 | 5.63568e-05 |
+| 2 | 20.08 | 244 | 0.108793 | 0.108793 | 2.5e-05 | 2.00013 | 0.000131965 |
+| 3 | 20.12 | 244 | 0.133361 | 0.133361 | 2.5e-05 | 3.00023 | 0.000226824 |
+| 4 | 20.16 | 244 | 0.157929 | 0.157929 | 2.5e-05 | 4.00034 | 0.000340934 |
+| 5 | 20.2 | 244 | 0.182498 | 0.182498 | 2.5e-05 | 5.00047 | 0.000474295 |
+| 6 | 20.24 | 244 | 0.207067 | 0.207067 | 2.5e-05 | 6.00063 | 0.000626908 |
+| 7 | 20.28 | 244 | 0.231637 | 0.231637 | 2.5e-05 | 7.0008 | 0.000798771 |
+| 8 | 20.32 | 244 | 0.256207 | 0.256207 | 2.5e-05 | 8.00099 | 0.000989886 |
+| 9 | 20.36 | 244 | 0.280778 | 0.280778 | 2.5e-05 | 9.0012 | 0.00120025 |
+| 10 | 20.4 | 244 | 0.305349 | 0.305349 | 2.5e-05 | 10.0014 | 0.00142987 |
+| 11 | 20.44 | 244 | 0.329921 | 0.329921 | 2.5e-05 | 11.0017 | 0.00167874 |
+| 12 | 20.48 | 244 | 0.354493 | 0.354493 | 2.5e-05 | 12.0019 | 0.00194686 |
+| 13 | 20.52 | 244 | 0.379066 | 0.379066 | 2.5e-05 | 13.0022 | 0.00223423 |
+| 14 | 20.56 | 244 | 0.403639 | 0.403639 | 2.5e-05 | 14.0025 | 0.00254085 |
+| 15 | 20.6 | 244 | 0.428213 | 0.428213 | 2.5e-05 | 15.0029 | 0.00286672 |
+| 16 | 20.64 | 244 | 0.452787 | 0.452787 | 2.5e-05 | 16.0032 | 0.00321184 |
+| 17 | 20.68 | 244 | 0.477361 | 0.477361 | 2.5e-05 | 17.0036 | 0.00357622 |
+| 18 | 20.72 | 244 | 0.501936 | 0.501936 | 2.5e-05 | 18.004 | 0.00395985 |
+| 19 | 20.76 | 244 | 0.526512 | 0.526512 | 2.5e-05 | 19.0044 | 0.00436272 |
+| 20 | 20.8 | 244 | 0.551088 | 0.551088 | 2.5e-05 | 20.0048 | 0.00478485 |
 
 ![the model's 10 ms frame](model_frame.png)
 
@@ -213,10 +224,10 @@ The reference design is S. Kavusi, K. Ghosh, A. El Gamal, "A Per-Pixel Pulse-FM 
 |---|---|---|---|
 | process | 0.18 um CMOS, 3.3 V devices | IHP SG13G2, 3.3 V sg13_hv devices | |
 | integrator capacitor | 100 fF | 200 fF | design value |
-| integrator output swing | 1.5 V | 1.71 V (ss) | schematic |
-| CTIA DC gain | 69 dB | 77.9 dB, least over the corners (ff) | schematic |
-| power a pixel | 19 uW | 45.4 uW from the 3.3 V supply (tt), the accumulator's 1.2 V logic not included | extracted core |
-| pixel circuit area | 900 um2 | 11193 um2 for the three drawn cells, the CTIA, bias, S/H and accumulator not drawn | extracted |
-| accuracy | 175 ppm | packet change from 1 to 5 MHz of 194 ppm at worst (ff), whole-channel residue error of +0.70 mV at worst (ff) | extracted core |
+| integrator output swing | 1.5 V | 1.55 V (ss) | schematic |
+| CTIA DC gain | 69 dB | 77.2 dB, least over the corners (ff) | schematic |
+| power a pixel | 19 uW | 48.5 uW from the 3.3 V supply (tt), the accumulator's 1.2 V logic not included | extracted core |
+| pixel circuit area | 900 um2 | 10954 um2 for the three drawn cells, the CTIA, bias, S/H and accumulator not drawn | extracted |
+| accuracy | 175 ppm | packet change from 1 to 5 MHz of 200 ppm at worst (ff), whole-channel residue error of +0.67 mV at worst (ff) | extracted core |
 | spatial variation of the subtracted current | 3% peak | packet mismatch before trim of 0.37% sigma over 30 samples (tt, -20 C), and every trimmed step within 3% of 50 mV | extracted core |
-| effective well capacity | 30-fold | 1467-fold at the 5 MHz pulse ceiling over a 10 ms frame (10 fC packets against 200 fF x 1.71 V) | calculated from the swing above |
+| effective well capacity | 30-fold | 1619-fold at the 5 MHz pulse ceiling over a 10 ms frame (10 fC packets against 200 fF x 1.55 V) | calculated from the swing above |

@@ -61,6 +61,26 @@ schematic, before the DAC's bits were built of fingers (that change moves M1's c
 The two reads of the settle check in `make trim CORNER=tt` (code 15, the second after TRIM moved
 from code 31) differed by 0.0006 LSB (an LSB is 0.65 mV there), against LSB/10.
 
+## Trim wait
+
+With M1 at Vov 1.2 V the diode's gm halves and VGS1 settles more slowly after a TRIM change.
+The bench `vgs1_settle` moves TRIM from code 0 to 16 (the MSB alone) with the subtractor's
+nodes held and fits the tail of VGS1's step from 10% to 1%: the time constant is 2.10, 1.88 and
+2.39 us at tt, ss and ff on the extracted subtractor and DAC (`signoff run signoff/obels.toml`
+in CI, commit da4bb94). The trim's reads after a TRIM change now wait 200 clocks (20 us,
+`SETTLE_CLOCKS` in `obels/packet.py`) with CODE at 0, at least seven time constants, and the row
+`vgs1_settle` holds the time constant to a seventh of that wait (2.85 us). The two-read check now
+reads the found code twice at the run's own temperature, once static and once after TRIM moved
+from the far end code, an MSB change away. At ss, -20 C (`OBELS_SETTLE_CHECK=1 signoff sim
+signoff/obels.toml step_trimmed --corner ss --at temp=-20`, extracted core) the search kept
+code 23 and the read after TRIM moved from code 0 agreed with the static read to better than
+0.0001 LSB (`settle_check_lsb = 0.0000`, an LSB being 0.647 mV), against LSB/10, both with the
+wait run with pulses at 1 MHz (sixteen 10 um units, eight tail units) and with the kept design
+and its wait with CODE at 0: after 20 us, more than ten time constants at that corner, only the
+S/H's offset in the first group's reads still differed. Waiting with CODE at 0 instead of with
+pulses reads every code of the search at tt the same to 0.0001 mV (`signoff sim
+signoff/obels.toml step_trimmed --corner tt --at temp=27`) in fewer simulator steps.
+
 ## Packet against the supply (edge charge)
 
 At each switch edge the subtractor's D node jumps from 1.00 V to about 1.67 V for some 3 ns
@@ -82,6 +102,15 @@ at its cause, so the switches were left as they are. The trim codes came from `s
 signoff/obels.toml step_trimmed --corner C --at temp=27` (tt 16 at 50.19 mV, ss 23 at 50.16 mV,
 ff 9 at 50.21 mV), after the DAC was resized to a diode of 70 units and a fixed part of 54.
 
+The runs were repeated on the kept design (switches in the VB well, D's MIM, M1 as eight 20 um
+units, extracted core), with the codes of CI's trim at 27 C (tt 16, ss 23, ff 9) and TRIM static
+(`--at trim=CODE --at trim_prev=CODE`; without `trim_prev` TRIM moves from code 16 at 200 ns and
+the step bench's one-pulse pre-run leaves it unsettled): tt 50.025 / 50.091 / 50.150 mV at 3.0 /
+3.3 / 3.6 V (-0.13% / +0.12%), ss 50.026 mV at 3.0 V and 50.161 mV at 3.6 V (+0.27%), ff
+50.102 mV at 3.6 V and 49.974 mV at 3.0 V (-0.26%). The gate edges now couple 13 aF each into D
+instead of 124 aF, yet the change with the supply is the same, so most of it comes from
+elsewhere than D's edge charge; it stays inside the 0.5% that would call for a fix.
+
 ## Layout
 
 `layout/draw_core.py` draws the three cells with the kit's PCells (`make gds`), and `make
@@ -91,13 +120,21 @@ extracted` extracts each with `signoff extract` and merges its parallel fingers 
 
 | cell | area | fingers from Magic | devices after the merge | wiring capacitance |
 |---|---|---|---|---|
-| subtractor | 2935 um2 (92.0 x 31.9 um) | 106 (80 diode, 8 M1, 16 dummies, 2 switches) | 18 | 219 fF |
+| subtractor | 2696 um2 (87.8 x 30.7 um) | 99 (80 diode, 8 M1, 8 dummies, 2 switches, 1 MIM) | 19 | 214 fF |
 | trim_dac | 8028 um2 (60.6 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
 | level_shifter | 230 um2 (16.8 x 13.7 um) | 12 | 12 | 10 fF |
 
 Areas and capacitances are the `area_um2` and `wiring_fF` figures of `signoff run
 signoff/CELL.toml`. The dummies, whose four terminals are one net, are dropped by the merge as
-LVS drops them.
+LVS drops them, and the MIM is kept as it is. The subtractor with M1 at Vov 1.2 V is drawn as
+two stacked blocks of eleven rows (dummy, five diode rows, M1's row, five diode rows, and the
+mirror image above), each row four series gates of 20 um on 0.75 um fingers. The lower block
+holds levels A to D and the upper block levels E to H, run back, so each M1 row sits on the
+centroid of its levels' diode fingers. The switches stand upright at the left in their VB well,
+with D leaving their shared drain along the axis between the two gates, so PH and PHB each
+couple 13.2 aF into D (124 aF each when the well was on D). The MIM sits over the switches on
+its VB plate. D's extracted wiring is 1.37 fF, of which 0.40 fF to VB and 0.67 fF to the
+substrate, most of it from the MIM's TopMetal1 and D's via stack.
 
 The `step` deck at tt and 27 C (`signoff sim signoff/obels.toml step --corner tt --samples 0
 --at temp=27 -j 1`) took 67 s of CPU on the schematic (`--schematic`) and 63 s with the layout
@@ -107,7 +144,10 @@ its bench five times slower. The deck then dropped to 45 s when its pre-run was 
 pulses to one and the pulses between groups from two to one: the trim code is static in that
 bench, so the 10 us that a TRIM change needs does not apply. The step read 50.2027 mV both ways
 (extracted, tt, 27 C), to the seventh digit. A maximum step of 50 ns instead of 20 ns gave the
-same 26,371 time points, since the clock edges set the steps.
+same 26,371 time points, since the clock edges set the steps. With M1 at Vov 1.2 V as sixteen 10 um
+units (35 devices in the extracted subtractor, up from 18) the same deck took 48 CPU-seconds
+against 41 for the landed core, both timed with `/usr/bin/time` on an otherwise idle machine,
+and CI took 33.5 minutes; with eight 20 um units (19 devices) it took 42 CPU-seconds.
 
 - **PCell width.** The kit's PCells take `w` as the width of all fingers together, so `w=0.5u
   ng=5` drew 0.3 um fingers, the PCell's least width. Every unit row is now drawn with w equal
@@ -139,6 +179,21 @@ same 26,371 time points, since the clock edges set the steps.
   the schematic's (break-before-make 3.69 against 2.94 ns at tt), so the subtractor bench takes
   its gate edges from the extracted shifter: the switch-off edge 0.55 ns after the pulse edge in
   0.3 ns, the switch-on edge 3.35 ns after it in 1.4 ns.
+- **Least MIM.** The kit's least MIM width, 1.14 x 1.14 um, is 1.2996 um2, under the 1.30 um2
+  of MIM.f. The MIM is drawn and simulated at 1.14 x 1.145 um.
+- **MIM off grid.** Centring the MIM on D's line put its edges 2.5 nm off the 5 nm grid; it is
+  placed on grid.
+- **VB well tap.** The 1 um well tap reached above the switch diffusion, so the well enclosed
+  it by 0.37 um (NW.e1); the well now reaches 0.62 um past the tap.
+- **Tap Metal1.** A 1 um ntap1 has its Metal1 from 0.08 to 0.92 um, so a bar and the VB port drawn
+  to 0.07 um missed it (M1.b, Pin.e); both now overlap the tap's Metal1.
+- **IN strip area.** The IN strip of the 0.5 um switch alone is 0.08 um2, under M1.d's 0.09 um2;
+  the IN port shape extends it.
+- **Unequal gate coupling.** The first redraw took D out between the gates and then toward IN,
+  so PHB coupled 22.1 aF into D against 14.0 aF for PH; with the switch pair upright and D
+  leaving along the axis both are 13.2 aF.
+- **MIM in the finger merge.** `layout/merge_fingers.py` stopped on the MIM's line; it now keeps
+  capacitor devices as they are and counts each as one device.
 
 ## Packet mismatch by source
 
@@ -186,37 +241,144 @@ With the smaller switches drawn, `signoff run signoff/obels.toml` reads 0.37%, 0
 at -20, 27 and 85 C on the extracted core (30 samples, tt), which meets the stretch row; the
 binding row of 1% gains margin with it.
 
+## Residue at the maximum packet rate
+
+The bench `channel_max_rate` runs the residue measurement of `channel` at 50 nA with code 32768
+(5 MHz of packets, 200 packets in 40 us). Its slope window is 3.2 us, so that VOUT moves about
+0.8 V as in the 20 nA run, and 16 packets at 5 MHz walk it back. Both benches share
+`benches/residue_run.sp`, which also prints IN's level against VREF before and at the end of ten
+packets (in the dark walk-back and in the residue run) and at the two residue reads.
+
+The cause was shown by runs of a copy of that bench with a 0 V source in series with the
+subtractor's IN port, whose current was integrated over the 16 dark packets and over the 200
+packets under 50 nA (`signoff sim` of the copy, code 32768, 50 nA, on the landed channel with its
+three cells extracted):
+
+| corner | dark step | packet, dark / under 50 nA | charge shift a packet | IN before packets, dark / 50 nA | IN at a packet's end, dark / 50 nA | residue error |
+|---|---|---|---|---|---|---|
+| tt | 50.241 mV | 10.0499 / 10.0516 fC | +1.7 aC | +0.08 / -0.30 mV | +1.41 / +0.80 mV | -2.82 mV |
+| ss | 45.668 mV | 10.0338 / 10.0357 fC | +1.9 aC | +0.04 / -0.44 mV | +1.49 / +0.81 mV | -2.75 mV |
+| ff | 55.815 mV | 10.0644 / 10.0659 fC | +1.5 aC | +0.12 / -0.14 mV | +1.34 / +0.80 mV | -2.02 mV |
+
+Under the background the OTA's output current moves IN down by about 0.6 mV, and every packet
+takes C_D times that shift from D's capacitance: the charge shift over IN's shift at a packet's
+end gives C_D = 2.8 fF at all three corners. Magic's extraction carries no junction of the
+switches' n-well, which was tied to D. With that junction added as the kit's `ddnwpsub` diode at
+the drawn well's size (3.26 x 4.0 um, 9.8 fF at 1 V in plain ngspice), the same runs gave a
+charge shift of 7.4, 8.4 and 6.8 aC a packet (C_D = 12.1 fF) and residue errors of -8.69, -8.54
+and -7.87 mV at tt, ss and ff: the landed channel, with every junction on D counted, missed the
++-5 mV of `residue_max_rate`. The budget quantity C_D x (VB - V_IN between packets) was 3.6,
+5.5 and 1.8 aC against 2 aC. The rest of the error, about -1 mV at tt, is IN's offset at the
+final read (-0.53 mV against -0.42 mV at the reset read) times the noise gain of about 6.5, the
+lag of a read taken while the photocurrent still ramps VOUT.
+
+The well was moved, not counted: the switches now sit in an n-well tied to VB, a driven net, so
+its junction and the gates' coupling to the well land there. VB, IN and D are within mV of one
+another, so the switches keep their on-resistance. More input gm would have cut IN's shift, but
+at this C_D it needed about 2.7 times the CTIA's current, and an OTA whose input carries only a
+compensation current gives, at the same gm, the same product of IN's shift and output noise as
+the telescopic cascode.
+
+- **D's junction into the VB well opened.** With the well on VB, D still rose by 0.6 V while
+  both switches were off (M1's current and the switch-off edge, for about 3 ns), which opens
+  D's junction into the well. At ff, 85 C the packet read 9.887 fC against 10.011 fC at tt
+  (`subtractor` bench, schematic), 1.2% lost into VB at the start of each packet. A 1 fF
+  capacitor from D to VB held the step to 0.4 V and the packet at ff to within 0.15% of tt; the
+  kit's least MIM (1.14 x 1.145 um, about 2 fF) holds it to 0.15 V on the drawn subtractor.
+- **C_D with the MIM.** The `subtractor` bench with IN held 10 mV below and above 1.0 V gives
+  dQ/dV_IN of 3.4, 3.4 and 3.0 fF at tt, ss and ff on the schematic, against 2.1 fF for the
+  landed schematic without its well junction.
+
+The same runs on the kept design (the subtractor redrawn with M1 as eight 20 um units, the
+CTIA with its ninth tail unit, three cells extracted):
+
+| corner | dark step | packet, dark / under 50 nA | charge shift a packet | IN before packets, dark / 50 nA | IN at a packet's end, dark / 50 nA | residue error |
+|---|---|---|---|---|---|---|
+| tt | 50.118 mV | 10.0236 / 10.0257 fC | +2.1 aC | +0.04 / -0.31 mV | +1.26 / +0.71 mV | -3.35 mV |
+| ss | 45.532 mV | 10.0006 / 10.0034 fC | +2.8 aC | +0.01 / -0.43 mV | +1.34 / +0.72 mV | -3.42 mV |
+| ff | 55.677 mV | 10.0375 / 10.0393 fC | +1.8 aC | +0.06 / -0.18 mV | +1.17 / +0.69 mV | -2.42 mV |
+
+The `subtractor` bench with IN held 10 mV below and above 1.0 V gives C_D = 4.0, 4.2 and
+3.9 fF at tt, ss and ff on the extracted subtractor (the MIM's 2 fF, the switches' D side, M1's
+drain and 1.4 fF of wiring), and the runs above give 3.8, 4.5 and 3.7 fF as the charge shift
+over IN's shift at a packet's end. No well junction is on D. C_D x (VB - V_IN between packets)
+is then 1.2, 1.8 and 0.7 aC at tt, ss and ff, inside the budget of 2 aC; with the eight tail
+units of the landed CTIA it was 1.98 to 2.1 aC at ss, which the ninth unit (3.2 uW) brought
+inside. The row `residue_max_rate` reads -3.35, -3.42 and -2.42 mV in CI's `signoff run
+signoff/obels.toml` (commit da4bb94). Against the landed channel the other rows moved little:
+the residue at 20 nA reads -0.31, -0.55 and +0.67 mV (was -0.24, -0.46 and +0.70), the packet
+mismatch 0.33 to 0.37% (0.35 to 0.37%; 0.23 to 0.26% while M1 was sixteen 10 um units), the
+CTIA's swing at ss 1.55 V (1.71 V, the mirror's larger Vdsat), its gain 77.2 to 81.4 dB and
+phase margin 83.2 to 83.6 deg, the model's match +0.12 to +1.14 mV, and the analog power
+48.5 uW (45.4 uW, the ninth tail unit).
+
 ## Output noise
 
-At tt the estimate is 850 uV, from the CTIA's `.noise` (585 uV), the packets' charge noise
-(581 uV, from gm of M1 = 322 nS) and the two kT/C terms (144 uV each). Per-device noise from
-`.noise` with a summary point (tt) puts most of the CTIA's term in the input pair (xm1, xm2)
-and the PMOS mirror (xm5, xm6), with the cascodes next. The integrator's output noise is close
-to 2kT gamma (1 + gm_mirror/gm_input) NG / C_load, so at a set loop bandwidth it falls only with
-more load capacitance, and with it more current. Three attempts, each run with the `noise`,
-`ctia_loop` and `ctia_swing` benches at tt, ss and ff on experimental copies of the schematics:
+The estimate adds in root-sum-square the CTIA's `.noise` at VOUT from 12.5 kHz to 1 GHz, the
+reset kT/C on Cf, the S/H's kT/C on its hold capacitor and the packets' charge noise. The
+packets' term comes from `.noise` of M1's drain current: in `benches/noise.sp` M3 is on, so M1
+sends its whole current into VB's source, which a 1 Ohm current-controlled source turns into the
+analysis's output. That spectrum holds M1's thermal, 1/f and induced gate noise and the noise of
+the diode and DAC that M1 mirrors. `obels/noise.py` weights it by the residue run's pulse train,
+sigma_Q^2 = integral of S_I(f) |sum_k W_k(f)|^2 df over 12.5 kHz to 1 GHz, with W_k the window
+of the k-th of the 76 packets of 100 ns, so that low-frequency noise adds coherently from packet
+to packet. The finite-difference gm of the earlier bench, whose reading at ss was suspect, is
+gone, and the ss operating point now starts from `.nodeset` levels.
 
-1. The CTIA's PMOS mirror at 2.5/4 um instead of 10/1 um, for less mirror gm: the CTIA term fell
-   from 585 to 528 uV at tt, and the phase margin from 84.6 to 75.4 deg, the gain from 79.2 to
-   76.4 dB and the swing at ss from 1.71 to 1.60 V. Total 811 uV at tt. Not kept.
-2. M1 and its diode at half the width and twice the length: gm of M1 fell from 322 to 158 nS
-   and the packet term from 581 to 407 uV; totals of 741, 660 and 842 uV at tt, ss and ff. Not
-   kept, since it does not meet the row alone and did nothing for the mismatch.
-3. The CTIA at twice the current (16 tail units, input pair, cascodes and mirror twice as wide)
-   with a 200 fF load capacitor at VOUT: the CTIA term fell to 426 uV at tt and 508 uV at ff, with
-   79.2 dB and 83.1 deg at tt, and 1.71 V of swing at ss. Combined by hand with attempt 2, the
-   total would be about 623 uV at tt and 699 uV at ff, but the CTIA alone adds 26 uW (71 uW of
-   the 80 uW at tt), the noise deck's operating point failed at ss, and the benches' bias checks
-   would need their 8 uA window moved. Not kept: it trades most of the power margin of a binding
-   row for one stretch row met by 1 uV at ff.
+A seeded transient check (`make noise-check`, 100 seeds, tt, schematic, about 4,000 CPU-seconds)
+ran the subtractor through the residue run's 76 packets with a white current beside M1 of the
+spectrum's level from 1 to 3 MHz (`trrandom`, sized from `.noise`). The packets' charge came to
+820 uV rms over Cf (+-7.1% from the seed count), against 803 uV from the weighting of the same
+white level from 0 Hz, a ratio of 1.02, and 742 uV over the estimate's band from 12.5 kHz. ngspice
+keeps the first `.option seed` it reads, and signoff's header already sets one, so the check
+writes its seed right after the title line.
 
-The stretch row stays unmet: `signoff run signoff/obels.toml` estimates 849, 770 and 946 uV at
-tt, ss and ff with the core extracted.
+On the landed channel (three cells extracted) the rebuilt estimate read 1,238, 1,146 and
+1,345 uV at tt, ss and ff, against 849, 770 and 946 uV from the old hand formula. The packets'
+term was 1,072 uV at tt, not 581 uV: M1's current-noise spectrum lies 2.2 times above
+4kT(2/3)gm at 100 kHz and rises above 1 MHz (4.3 times at 3 MHz, 12 times at 30 MHz), from the
+drain end of M1's 80 um channel (its last units and their induced gate noise, ranked by the
+per-device noise at 3 MHz). A packet lasts 100 ns, short against the time the channel's charge
+takes to spread over 80 um, so it sees the noise of the channel's drain end. Three attempts
+were made on the rebuilt estimate, each with `noise`, `channel` and `channel_max_rate` at tt,
+ss and ff (`signoff sim` on experimental copies, the subtractor as a schematic):
 
-The noise bench's M1 gm at ss read 608 nS on the kept design and 1452 nS with the CTIA of
-attempt 1, while tt reads 322 nS; with the longer M1 of attempt 2 it read 170 nS at ss. The
-ss figure of the kept design is therefore suspect, and the packet term at ss (734 uV) with it;
-the cause was not found.
+1. M1 at Vov near 1.2 V: sixteen units of 0.75 x 10 um in series, the diode as sixteen levels of
+   ten units, the switches in a VB well with D's MIM. gm falls from 322 to 158 nS and the
+   packets' term from 1,072 to 868 uV at tt. Other splits of the same 120 um2 gate gave 899 uV
+   (eight units of 20 um), 922 uV (four of 40 um), 916 uV (two of 80 um) and 973 uV (one of
+   160 um). Total 1,066, 977 and 1,171 uV at tt, ss and ff. Kept, and drawn; the drawing was
+   then changed to eight units of 20 um (899 uV), since sixteen units made every channel deck
+   18% slower and CI 33.5 minutes long.
+2. The CTIA's PMOS mirror at 2 x 2 um instead of 10 x 1 um, its gm 0.15 of the input pair's,
+   with the PCAS diode lengthened to 30 um so that the mirror keeps 0.15 V over its Vdsat: the
+   CTIA's term falls from 585 to 517 uV at tt at the same current, with 79.3 dB and 83.7 deg at
+   tt and 1.57 V of swing at ss. Total 1,030, 948 and 1,124 uV at tt, ss and ff (extracted
+   subtractor). Kept.
+3. The CTIA at twice the current (16 tail units, input pair 120 x 1 um, cascodes 80 x 2 um,
+   mirror 4 x 2 um, PMOS cascodes 20 x 1 um) with a 200 fF MIM at VOUT: the CTIA's term falls to
+   377, 319 and 449 uV, the total to 968, 898 and 1,046 uV, at 70.8 uW. The load capacitor adds
+   its current to the OTA's output on every ramp: the residue at 50 nA reads -6.09, -5.87 and
+   -5.46 mV at tt, ss and ff, past +-5 mV. Not kept.
+
+The row is out of reach with this packet. M1's gate area (120 um2, its share of the mismatch
+budget) and its Vov (within the headroom at 3.0 V) set an L of about 160 um at 100 nA, and the
+packets' term alone then reads 820 to 920 uV over the corners, above the 700 uV of the row
+before any other term. The design points below are the trade that was run. Attempt 2 meets every
+row at the least power, but its C_D x (VB - V_IN between packets) at ss sits at the 2 aC of the
+budget (1.98 to 2.1 aC, as C_D is read), so the kept design adds a ninth tail unit for 3.2 uW,
+the least current that brings it inside with margin. The figures are from `signoff sim` at tt
+(power and the 20 nA residue) and at tt, ss and ff (noise and the 50 nA residue); attempt 1 and
+attempt 3 ran the subtractor's schematic, the others its extracted netlist, and the kept
+point's figures are from `signoff run signoff/obels.toml` in CI.
+
+| design point | analog power at tt | noise tt / ff | residue at 20 nA, tt | residue at 50 nA, tt / ss / ff |
+|---|---|---|---|---|
+| landed channel | 45.4 uW | 1,238 / 1,345 uV | -0.24 mV | -2.82 / -2.75 / -2.02 mV (-8.69 / -8.54 / -7.87 mV with the switches' well junction on D) |
+| attempt 1: M1 at Vov 1.2 V, switches in the VB well | 45.2 uW | 1,066 / 1,171 uV | -0.28 mV | -3.13 / -3.22 / -2.20 mV |
+| attempt 2: and the CTIA's mirror at 2 x 2 um | 45.3 uW | 1,030 / 1,124 uV | -0.33 mV | -3.64 / -3.72 / -2.70 mV |
+| kept: attempt 2 with a ninth CTIA tail unit, M1 as eight 20 um units | 48.5 uW | 1,058 / 1,155 uV | -0.31 mV | -3.35 / -3.42 / -2.42 mV |
+| attempt 3: the CTIA at twice the current with 200 fF at VOUT | 70.8 uW | 968 / 1,046 uV | -1.25 mV | -6.09 / -5.87 / -5.46 mV |
 
 ## Crossings
 
@@ -258,6 +420,14 @@ inverted pair's source hardly moves. The gain is then 69.4 dB, under the 70 dB d
 but over the 60 dB limit, and 65.6 dB with a unity gain of 3.78 MHz at fs, -20 C, wcs. The
 NCAS stack was left as it is.
 
+The CTIA's mirror at 2 x 2 um and the PCAS diode at 30 um were run again at the crossings on
+the schematic (`signoff sim` of `ctia_loop`, `ctia_swing` and `ctia_startup` on a scratch
+configuration of the crossing cases, both supply ends). The gain was at least 65.6 dB (fs,
+-20 C, 3.0 V, wcs) and 69.4 dB at ff, 85 C, 3.6 V, wcs, the phase margin at least 83.5 deg, the
+swing at least 1.34 V (ff, 85 C, 3.0 V, bcs), the room below VREF at least 0.316 V and every
+start-up ratio 1.000: the same margins as before except the swing, which falls by 0.14 to
+0.21 V with the mirror's larger Vdsat.
+
 ## CI time
 
 `signoff run signoff/obels.toml` with the core drawn took 29.3 minutes on 8 cores and 9,985
@@ -283,6 +453,24 @@ against 50.2189 mV in the search, 50.2163 against 50.2165 mV in the final read).
 folder beside it, passed in 1,522 s (25.4 minutes) of wall time and 9,006 CPU-seconds on 8
 cores, while other jobs used up to three cores for part of the run. `make typical` and `make
 layout` then ran in the same clone and passed (residue error -0.24 mV at tt).
+
+With the maximum-rate residue bench, the rebuilt noise estimate and M1 at Vov 1.2 V as sixteen
+10 um units, `.ci/run` on a fresh clone of commit fd21f23 (empty HOME, the shared folder beside
+it) passed in 33.5 minutes and 13,376 CPU-seconds on 8 cores, past the 30 minutes that CI aims
+at. Two changes brought it back: M1 and its diode as eight 20 um units (19 devices in the
+extracted subtractor instead of 35), and the trim's wait after a TRIM change with CODE at 0
+instead of pulses. `.ci/run` on a fresh clone of commit da4bb94 then passed in 24.0 minutes and
+9,811 CPU-seconds, with SIGNOFF PASS on all four configurations and every planted fault caught.
+From the run folders' file times:
+
+| bench | runs | seconds |
+|---|---|---|
+| step (the mismatch rows) | 90 | 3,875 |
+| step_trimmed (nine trim searches) | 9 | 2,594 |
+| rate | 3 | 1,066 |
+| model | 3 | 831 |
+| channel_max_rate | 3 | 767 |
+| channel | 3 | 435 |
 
 ## Accumulator
 

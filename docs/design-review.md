@@ -45,6 +45,19 @@ of results and in the design notes.
 |---|---|---|---|---|---|
 | R3-1 | the DAC gave 0.810 x IREF at code 0 (62/77), short of the -20% that the specification asks for | high | diode of 70 units and a fixed part of 54, so code 0 is 54/70 and code 31 is 85/70 of IREF, with the LSB at 1.43% | `dac_range` on the DAC alone, held at 20% or more on both ends by the row `dac_range` of `signoff/trim_dac.toml` at every corner and both temperature ends | met: 21.8% at least (schematic and extracted) |
 | R3-2 | M1 and its PMOS diode sat in two cells, so the pair that sets every packet could not be drawn as one matched structure | high | the diode moved into the subtractor (its ports are unchanged); M1's unit is drawn in the middle of the diode's ten with a dummy row at each end | the subtractor's layout and its LVS | done |
-| R3-3 | PH's edge couples through M3 into D, so each packet carries an edge charge that scales with VDDA while the trim runs at one supply | medium | none needed: the packet moves by 0.27% at most from the trim supply to the other end, inside the 0.5% that would call for cutting the edge charge | recorded run of the trim and the step at both supply ends, in the design notes | recorded |
+| R3-3 | PH's edge couples through M3 into D, so each packet carries an edge charge that scales with VDDA while the trim runs at one supply | medium | none needed: the packet moves by 0.27% at most from the trim supply to the other end, inside the 0.5% that would call for cutting the edge charge | recorded run of the trim and the step at both supply ends, in the design notes, repeated on the redrawn subtractor (0.27% at most) | recorded |
 | R3-4 | the level shifter's width change with rate was printed but held by no row | medium | row `width_rate_change` of `signoff/level_shifter.toml`, within -0.5 to +0.5 ns at every corner with VDDL at the corner's own value | `level_shifter` on the extracted shifter | met |
 | R3-5 | the subtractor was never judged alone | medium | bench `subtractor`: IN and VB held at 1.0 V, 1.0 uA into the diode, PH and PHB with the level shifter's edges through 500 Ohm; it prints the packet charge at 1 and 5 MHz and the change | row `subtractor_rate` of `signoff/subtractor.toml`, at most 0.5% | met on the extracted subtractor |
+
+## Review of the plans beyond the specification
+
+| ID | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| R4-1 | a load capacitor at VOUT for noise adds its current to the OTA's output on every ramp, and IN's offset and the read's lag grow with it | high | no load capacitor: the attempt with 200 fF and twice the CTIA's current read -6.09 mV at 50 nA (tt) and was not kept; the trade is recorded as design points in the design notes | `channel` and `channel_max_rate` at tt, ss and ff for every noise attempt (design notes, Output noise) | kept design: -0.31 mV at 20 nA and -3.35 mV at 50 nA at tt, 48.5 uW |
+| R4-2 | IN's level under a background moves the charge that D's capacitance adds to every packet | high | the switches' well moved from D to VB and D holds a 2 fF MIM, so C_D is 4.0 to 4.2 fF on the extracted subtractor against 12.1 fF with the well's junction on D; a ninth CTIA tail unit for input gm | cause run (dark against 50 nA packets, charge into IN, IN's levels) at tt, ss and ff in the design notes; row `residue_max_rate` | met: C_D x (VB - V_IN between packets) is 1.2, 1.8 and 0.7 aC at tt, ss and ff against 2 aC |
+| R4-3 | drawing the bias and the S/H leaves the planted circuit faults in schematics that nothing simulates | medium | each fault becomes the same slip in the schematic and in the drawing | the faults of `signoff/obels.toml` once the CTIA, its bias and the S/H are drawn | open: the three cells are still schematics, so the faults still patch what is simulated |
+| R4-4 | one trim search on 16 full pixels takes about 10,000 CPU-seconds | medium | the column's trim and spread rows run on the column of packet sources; full pixels only at the found code | each column bench's CPU-seconds | open: no column yet |
+| R4-5 | a slower VGS1 makes the 10 us trim wait too short | high | the trim waits 20 us after a TRIM change, at least seven of VGS1's time constants | row `vgs1_settle` (time constant at most 2.85 us) at tt, ss and ff; the two-read check after an MSB change at ss, -20 C (design notes, Trim wait) | met: 2.39 us at worst (ff); the two reads at ss, -20 C agree to better than 0.0001 LSB |
+| R4-6 | the residue error grows about with the square of the background, past +-5 mV at the top rate | high | the cause removed as in R4-2; row `residue_max_rate` at 50 nA with code 32768 | `residue_max_rate` at tt, ss and ff on the extracted core | met: -3.35, -3.42 and -2.42 mV at tt, ss and ff |
+| R4-7 | the noise bench's gm of M1 at ss was suspect | medium | the finite difference is removed: the packets' term comes from `.noise` of M1's drain current weighted by the pulse train (`obels/noise.py`), checked once by a seeded transient | `noise` at tt, ss and ff; `make noise-check` (design notes, Output noise) | done: the transient gives 1.02 times the weighting; the stretch row stays unmet (1,058, 973 and 1,155 uV), out of reach |
+| R4-8 | the n-well of M2 and M3 tied to D put a junction on D that no run saw | high | the well is tied to VB, a driven net; its junction (9.8 fF at 1 V by the kit's `ddnwpsub`) no longer moves with IN | the cause run with the junction added on the landed channel (-8.69 mV at 50 nA, tt) in the design notes; LVS of the redrawn subtractor | done |
