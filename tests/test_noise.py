@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from noise_inputs import spectrum_text
 from obels import noise
 
 T = 100e-9
@@ -24,16 +25,6 @@ def reads_text(**change):
               "m1_current_na": 100.6, "packets": 76, "width_s": T, "cf_f": 200e-15}
     values.update(change)
     return "".join(f"{name} = {value!r}\n" for name, value in values.items())
-
-
-def spectrum_text(low=1e3, high=1e9, per_decade=20, amplitude=1e-13):
-    decades = math.log10(high / low)
-    points = round(decades * per_decade) + 1
-    lines = [" frequency         onoise_spectrum  "]
-    for k in range(points):
-        f = low * 10 ** (decades * k / (points - 1))
-        lines.append(f" {f:.10e}  {amplitude:.10e} ")
-    return "\n".join(lines) + "\n"
 
 
 def bench_folder(tmp_path, reads=None, spectrum=None):

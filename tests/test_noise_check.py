@@ -2,21 +2,12 @@ import math
 
 import pytest
 
+from noise_inputs import spectrum_text
 from obels import noise, noise_check
 from obels.sim import ROOT
 
 S0 = 1e-26  # A^2/Hz, near M1's white level
 STARTS = noise.run_starts()
-
-
-def spectrum_text(low=1e3, high=1e9, per_decade=20, amplitude=1e-13):
-    decades = math.log10(high / low)
-    points = round(decades * per_decade) + 1
-    lines = [" frequency         onoise_spectrum  "]
-    for k in range(points):
-        f = low * 10 ** (decades * k / (points - 1))
-        lines.append(f" {f:.10e}  {amplitude:.10e} ")
-    return "\n".join(lines) + "\n"
 
 
 def test_rms_of_written_samples():
