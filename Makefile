@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/obels.toml
-DRAWN := subtractor trim_dac level_shifter
+DRAWN := subtractor trim_dac level_shifter ctia_bias ctia sample_hold
 CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/$(cell).toml)
 CORNER ?= tt
 VVP := build/rtl/pfm_accumulator.vvp
@@ -12,7 +12,7 @@ TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 MODEL := build/model
 
-.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots pydeps noise-check
+.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
 
 all: rtl
 
@@ -28,15 +28,19 @@ pydeps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 
-# draw the subtractor, the DAC array and the level shifter into build/gds
+# draw the drawn cells into build/gds (layout/draw_core.py and a module a cell for the others)
+# The kit's PCell library writes a fixed-name file in the temp folder as it loads, so two drawings
+# at once (planted faults built side by side) would collide: each gets its own temp folder.
 gds:
-	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/draw_core.py build/gds; \
+		status=$$?; rm -rf $$tmp; exit $$status
 
 # extract each drawn cell and merge its parallel fingers into the schematic's devices
 extracted: gds
 	@for cell in $(DRAWN); do \
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
-		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
+			build/gds/$$cell.wells build/extracted/$$cell.wells.spice || exit 1; \
 	done
 
 # draw the core, then DRC, LVS, extraction and the one row of each drawn cell
@@ -91,12 +95,16 @@ trim-sweep: rtl extracted pydeps
 	$(PYTHON) -m obels.datasheet trim-sweep $(SWEEP)
 
 # CTIA loop gain and the whole-channel VOUT at tt: copies of the two benches that write waveforms
+# (the channel's run is benches/residue_run.sp, which the channel bench includes)
 PLOTS := build/plots
 plots: rtl extracted pydeps
 	@mkdir -p $(PLOTS)
 	sed -e 's#\.\./analog/#analog/#' -e 's#^\.endc#wrdata ctia_loop_ac.txt loop_db loop_ph\n.endc#' \
 		benches/ctia_loop.sp > $(PLOTS)/ctia_loop_plot.sp
-	sed -e 's#^\.endc#wrdata channel_wave.txt v(VOUT) v(xch.PULSE)\n.endc#' benches/channel.sp > $(PLOTS)/channel_plot.sp
+	sed -e 's#^\.endc#wrdata channel_wave.txt v(VOUT) v(xch.PULSE)\n.endc#' benches/residue_run.sp > $(PLOTS)/residue_run_plot.sp
+	grep -q '^wrdata channel_wave' $(PLOTS)/residue_run_plot.sp
+	sed -e 's#^\.include benches/residue_run\.sp$$#.include $(PLOTS)/residue_run_plot.sp#' benches/channel.sp > $(PLOTS)/channel_plot.sp
+	grep -q 'residue_run_plot' $(PLOTS)/channel_plot.sp
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "ctia_loop_plot"\ndeck = "$(PLOTS)/ctia_loop_plot.sp"\n\n[[bench]]\nname = "channel_plot"\ndeck = "$(PLOTS)/channel_plot.sp"\n' > $(PLOTS)/plots.toml
 	$(SIGNOFF) sim $(PLOTS)/plots.toml ctia_loop_plot channel_plot --corner tt -j 2 --out $(PLOTS)/tt
 	$(PYTHON) -m obels.datasheet plots $(PLOTS)/tt
@@ -110,6 +118,14 @@ noise-check:
 	@grep -E '^[a-z0-9_]+ = ' $(NOISE_CHECK)/tt/spec/noise_check/tt/command.log > $(NOISE_CHECK)/tt.txt
 	@echo "$(NOISE_CHECK)/tt.txt:"
 	@cat $(NOISE_CHECK)/tt.txt
+
+# the S/H's rows with its wells' junctions on fsrc and SHOUT, which Magic does not extract, at tt, ss and ff
+WELL_CHECK := build/well_junctions
+well-junctions: rtl extracted
+	@mkdir -p $(WELL_CHECK)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "well_junctions"\ncommand = "$(PYTHON) -m obels.well_junctions"\ncell = ["ctia_bias", "ctia", "subtractor", "trim_dac", "level_shifter", "sample_hold"]\nminutes = 30\n' > $(WELL_CHECK)/check.toml
+	$(SIGNOFF) sim $(WELL_CHECK)/check.toml well_junctions --corner tt,ss,ff -j 3 --out $(WELL_CHECK)/run
+	@grep -hE '^[a-z0-9_]+ = ' $(WELL_CHECK)/run/spec/well_junctions/*/command.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -38,8 +38,4 @@ XMRN IN RST VOUT VSS sg13_hv_nmos w=0.3u l=0.45u
 XMRP IN RSTB VOUT VDDA sg13_hv_pmos w=1.25u l=0.4u
 XMIN RSTB RST VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XMIP RSTB RST VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
-
-* wire loads
-Cw_in IN VSS 3f       ; wire estimate
-Cw_vout VOUT VSS 5f   ; wire estimate
 .ends

@@ -21,9 +21,9 @@ XR1d r3 VSS VSS rppd w=0.5u l=133u
 * core decoupling
 * The PMOS sit in an n-well tied to VSS, so they stay in accumulation. They keep a fast
 * supply ramp from coupling the core on through the Cgd of MN2 (a dead core needs the start-up).
-XMC1 VSS ncore VSS VSS sg13_hv_pmos w=10u l=10u
-XMC2 VSS ncore VSS VSS sg13_hv_pmos w=10u l=10u
-XMC3 VSS ncore VSS VSS sg13_hv_pmos w=10u l=10u
+XMC1 VSS ncore VSS VSS sg13_hv_pmos w=10u l=10u ng=2   ; two 5 um fingers, a well tap beside each
+XMC2 VSS ncore VSS VSS sg13_hv_pmos w=10u l=10u ng=2
+XMC3 VSS ncore VSS VSS sg13_hv_pmos w=10u l=10u ng=2
 
 * NBIAS leg, 0.5 uA
 XMP3a NBIAS PBIAS VDDA VDDA sg13_hv_pmos w=2u l=4u
@@ -54,9 +54,4 @@ XMPS4 dead PBIAS su3 VDDA sg13_hv_pmos w=0.3u l=10u
 XMNS1 dead ncore VSS VSS sg13_hv_nmos w=0.3u l=3u
 XMNS2 PBIAS dead VSS VSS sg13_hv_nmos w=0.3u l=4u
 XMPS5 VDDA dead VDDA VDDA sg13_hv_pmos w=1u l=2u    ; lifts dead on a supply ramp
-
-* wire loads
-Cw_nbias NBIAS VSS 10f   ; wire estimate
-Cw_ncas NCAS VSS 5f      ; wire estimate
-Cw_pcas PCAS VSS 5f      ; wire estimate
 .ends

@@ -30,10 +30,4 @@ Xhold hold VSS cap_cmim w=11.5u l=11.5u ; 200 fF
 Xfollow_n VDDA hold SHOUT SHOUT sg13_hv_nmos w=4u l=1u
 Xload1 SHOUT NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; two NBIAS units, 2 uA
 Xload2 SHOUT NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; slews 1 pF at 2 V/us
-
-* wires
-Cw_hold hold VSS 2f ; wire estimate
-Cw_fsrc fsrc VSS 2f ; wire estimate
-Cw_pgate pgate VSS 1f ; wire estimate
-Cw_en en VSS 1f ; wire estimate
 .ends sample_hold

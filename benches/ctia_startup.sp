@@ -1,4 +1,5 @@
 * CTIA bias start-up
+* Supply currents only: an extracted bias has its devices renumbered, so no device is probed.
 .option reltol=1e-4 method=gear
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -48,11 +49,7 @@ Xshsink_slow vref nbias_slow 0 0 sg13_hv_nmos w=2u l=4u
 
 .control
 set num_threads=1
-save i(vdd_run) i(vctia_run) i(vctia_fast) i(vctia_slow)
-save @n.xbias_run.xmp1.nsg13_hv_pmos[ids] @n.xbias_run.xmp2.nsg13_hv_pmos[ids] @n.xbias_run.xmp3a.nsg13_hv_pmos[ids]
-save @n.xbias_run.xmp3b.nsg13_hv_pmos[ids] @n.xbias_run.xmp4.nsg13_hv_pmos[ids] @n.xbias_run.xmp5.nsg13_hv_pmos[ids]
-save @n.xbias_run.xmn2a.nsg13_hv_nmos[ids] @n.xbias_run.xmn2b.nsg13_hv_nmos[ids] @n.xbias_run.xmn2c.nsg13_hv_nmos[ids] @n.xbias_run.xmn2d.nsg13_hv_nmos[ids]
-save @n.xbias_run.xmn2e.nsg13_hv_nmos[ids] @n.xbias_run.xmn2f.nsg13_hv_nmos[ids] @n.xbias_run.xmn2g.nsg13_hv_nmos[ids] @n.xbias_run.xmn2h.nsg13_hv_nmos[ids]
+save i(vctia_run) i(vctia_fast) i(vctia_slow)
 tran 100n 1.2m 0 1u
 meas tran i_run avg i(vctia_run) from=1.15m to=1.2m
 meas tran i_fast avg i(vctia_fast) from=1.15m to=1.2m
@@ -71,20 +68,9 @@ if abs(ratio_slow - 1) > abs(ratio_fast - 1)
   let bias_ratio = ratio_slow
 end
 
-* start-up branch current once running
-* It is taken from the core and leg devices, which a build without the start-up still has.
-* Supply current of the bias less its legs gives the start-up pull-up, and the PMOS diode
-* current less the core NMOS current gives the start-up pull-down on PBIAS.
-let i_legs = abs(@n.xbias_run.xmp1.nsg13_hv_pmos[ids])+abs(@n.xbias_run.xmp2.nsg13_hv_pmos[ids])+abs(@n.xbias_run.xmp3a.nsg13_hv_pmos[ids])+abs(@n.xbias_run.xmp3b.nsg13_hv_pmos[ids])+abs(@n.xbias_run.xmp4.nsg13_hv_pmos[ids])+abs(@n.xbias_run.xmp5.nsg13_hv_pmos[ids])
-let i_core = abs(@n.xbias_run.xmn2a.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2b.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2c.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2d.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2e.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2f.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2g.nsg13_hv_nmos[ids])+abs(@n.xbias_run.xmn2h.nsg13_hv_nmos[ids])
-let i_su = (i(vdd_run) + i(vctia_run))*(-1) - i_legs + abs(@n.xbias_run.xmp2.nsg13_hv_pmos[ids]) - i_core
-meas tran i_startup avg i_su from=1.15m to=1.2m
-let startup_current_na = i_startup*1e9
-
 echo "bias_ratio = $&bias_ratio"
 echo "ratio_fast = $&ratio_fast"
 echo "ratio_slow = $&ratio_slow"
-echo "startup_current_na = $&startup_current_na"
 echo "ctia_current_ua = $&ctia_current_ua"
 .endc
 .end

@@ -1,4 +1,4 @@
-Sample-and-hold: gain over the input range, pedestal, droop, feedthrough and supply current
+* Sample-and-hold: gain over the input range, pedestal, droop, feedthrough and supply current
 
 * supplies
 * VDDA feeds the device under test alone, so that its current can be read.

@@ -63,13 +63,18 @@ proc measure {} {
   set antenna [check_antennas -report_file $::env(REPORTS_DIR)/final_antennas.rpt]
   if {![string is integer -strict $antenna]} { error "check_antennas returned '$antenna'" }
 
-  # cells without fillers, and the die
+  # cells without fillers and their area, and the die
   set cells 0
+  set cell_area 0.0
+  set um [$block getDbUnitsPerMicron]
   foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getType] ne "CORE_SPACER"} { incr cells }
+    set master [$inst getMaster]
+    if {[$master getType] ne "CORE_SPACER"} {
+      incr cells
+      set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $um / $um}]
+    }
   }
   set die [$block getDieArea]
-  set um [$block getDbUnitsPerMicron]
   set area [expr {double([$die dx]) * [$die dy] / $um / $um}]
 
   figure setup_slack_slow_ns [format %.3f [lindex $setup 0]]
@@ -82,6 +87,7 @@ proc measure {} {
   figure antenna_violations $antenna
   figure violations [expr {$drc + $antenna}]
   figure cells $cells
+  figure cell_area_um2 [format %.1f $cell_area]
   figure die_area_um2 [format %.1f $area]
 }
 

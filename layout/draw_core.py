@@ -1,4 +1,4 @@
-# Core layout: subtractor, trim DAC and level shifter
+# Channel layout: the six analog cells, each from its own module but the core's three here
 
 import os
 import sys
@@ -83,6 +83,37 @@ def polycons(cell, x1, x2, y):
     for i in range(n):
         x = x0 + 0.4 * i
         box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+# Junctions of wells tied to signal nets, which Magic's extraction does not carry: a cell's
+# drawing records each well as it draws it, main writes them beside its GDS as SPICE lines, and
+# the finger merge adds them to the extracted netlist.
+JUNCTIONS = {}
+
+
+def nwell_junction(top, net, x1, y1, x2, y2, substrate="VSS"):
+    """Record the junction to the substrate of a drawn n-well box tied to net.
+
+    The kit's isolbox with its p-well node on its well node is its n-well (nBuLay) to substrate
+    junction alone, the ddnwpsub inside it.
+    """
+    w, l = abs(x2 - x1), abs(y2 - y1)
+    JUNCTIONS.setdefault(top.name, []).append(
+        f"Xwell_{net} {net} {net} {substrate} isolbox w={w:.3f}u l={l:.3f}u")
+
+
+def pwell_junction(top, net, ring_net, outer, hole, substrate="VSS"):
+    """Record the junctions of an isolated p-well on net in a ring and nBuLay on ring_net.
+
+    outer is the nBuLay's box (ring to substrate), hole the p-well inside the ring (p-well to
+    ring and nBuLay); their areas and perimeter go to the kit's isolbox as drawn, since its own
+    formula assumes a narrower ring.
+    """
+    w, l = abs(outer[2] - outer[0]), abs(outer[3] - outer[1])
+    hw, hl = abs(hole[2] - hole[0]), abs(hole[3] - hole[1])
+    JUNCTIONS.setdefault(top.name, []).append(
+        f"Xwell_{net} {net} {ring_net} {substrate} isolbox w={w:.3f}u l={l:.3f}u "
+        f"aw={hw * hl:.3f}p pw={2 * (hw + hl):.3f}u")
 
 
 def ring(ly, top, name, x0, x1, y0, y1):
@@ -472,17 +503,27 @@ def snapshot(gds, png, size=600):
 
 
 def main(out, png_dir=None):
+    import ctia_bias_cell
+    import ctia_cell
+    import sample_hold_cell
     os.makedirs(out, exist_ok=True)
-    for draw in (subtractor, trim_dac, level_shifter):
+    for draw in (subtractor, trim_dac, level_shifter, ctia_bias_cell.draw, ctia_cell.draw,
+                 sample_hold_cell.draw):
         ly = db.Layout()
         ly.dbu = 0.001
         top = draw(ly)
         gds = os.path.join(out, top.name + ".gds")
         ly.write(gds)
+        with open(os.path.join(out, top.name + ".wells"), "w") as wells:
+            wells.write(f"* junctions of the wells of {top.name} tied to signal nets, written by "
+                        "layout/draw_core.py from the drawing\n")
+            wells.writelines(line + "\n" for line in JUNCTIONS.get(top.name, []))
         if png_dir:
             snapshot(gds, os.path.join(png_dir, "layout_" + top.name + ".png"))
 
 
 # usage: draw_core.py GDS_DIR [PNG_DIR]
+# The cells' own modules import this one by name, so main runs in that one copy of it.
 if __name__ == "__main__":
-    main(*(sys.argv[1:3] if len(sys.argv) > 1 else ["build/gds"]))
+    import draw_core
+    draw_core.main(*(sys.argv[1:3] if len(sys.argv) > 1 else ["build/gds"]))

@@ -18,7 +18,7 @@ from pathlib import Path
 
 GENERATOR = "obels/datasheet.py"
 CHANNEL = "obels"
-DRAWN = ("subtractor", "trim_dac", "level_shifter")
+DRAWN = ("subtractor", "trim_dac", "level_shifter", "ctia_bias", "ctia", "sample_hold")
 CONFIGS = (CHANNEL, *DRAWN)
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 CORNERS = ("tt", "ss", "ff")
@@ -235,7 +235,7 @@ DRAWN_SUBCIRCUIT = re.compile(rf"(?im)^\.subckt\s+({'|'.join(DRAWN)})\s")
 
 def source_of(run, row, bench):
     """Which netlists made a row: a drawn cell's own run is extracted; the channel's benches
-    are "extracted core" when they simulate a drawn cell's extracted netlist."""
+    are "extracted channel" when they simulate the drawn cells' extracted netlists."""
     if row.netlist == "layout":
         return "extracted"
     cells = sorted((run.folder / "spec" / bench).glob("*/cells.spice"))
@@ -248,7 +248,7 @@ def source_of(run, row, bench):
         raise DatasheetError(f"no cells.spice under {run.folder}/spec/{bench}")
     extracted = any(key.startswith("build/extracted/") for key in run.report.get("inputs", {}))
     drawn = any(DRAWN_SUBCIRCUIT.search(path.read_text()) for path in cells)
-    return "extracted core" if extracted and drawn else "schematic"
+    return "extracted channel" if extracted and drawn else "schematic"
 
 
 def characteristic_lines(runs):
@@ -313,6 +313,10 @@ def reference_lines(runs):
     residue, residue_from = figure(runs, "residue", worst)
     mismatch, mismatch_from = figure(runs, "packet_mismatch", Row.greatest)
     area = sum(runs[name].report["figures"][f"{name}.area_um2"] for name in DRAWN)
+    logic = runs[CHANNEL].report["figures"].get("pfm_flow.cell_area_um2")
+    if logic is None:
+        raise DatasheetError("the channel's report has no pfm_flow.cell_area_um2")
+    logic_from = "routed netlist (`pfm_flow`)"
 
     # effective well: packets at the 5 MHz ceiling over a 10 ms frame, plus Cf's own swing
     well_charge = 200e-15 * swing.value
@@ -326,8 +330,8 @@ def reference_lines(runs):
         f"| CTIA DC gain | 69 dB | {gain.value:.1f} dB, least over the corners{place(gain)} | {gain_from} |",
         f"| power a pixel | 19 uW | {power.value:.1f} uW from the 3.3 V supply{place(power)}, the accumulator's "
         f"1.2 V logic not included | {power_from} |",
-        f"| pixel circuit area | 900 um2 | {area:.0f} um2 for the three drawn cells, the CTIA, bias, S/H and "
-        "accumulator not drawn | extracted |",
+        f"| pixel circuit area | 900 um2 | {area:.0f} um2 for the six analog cells, and {logic:.0f} um2 of "
+        f"standard cells for the accumulator | extracted, {logic_from} |",
         f"| accuracy | 175 ppm | packet change from 1 to 5 MHz of {abs(rate.value) * 1e4:.0f} ppm at worst{place(rate)}, "
         f"whole-channel residue error of {residue.value:+.2f} mV at worst{place(residue)} | {', '.join(dict.fromkeys((rate_from, residue_from)))} |",
         f"| spatial variation of the subtracted current | 3% peak | packet mismatch before trim of {mismatch.value * 100:.2f}% "
@@ -403,9 +407,9 @@ def write(root, model_frame, output, sweep_csv="docs/trim_sweep.csv", readme="RE
            "background is removed during integration. A 5-bit current DAC trims the packet in production "
            "at 27 C, and a sample-and-hold buffers VOUT onto the column line.", "",
            "```", diagram.group(1).rstrip(), "```", "",
-           "The subtractor, the trim DAC and the level shifter are drawn and simulated on their extracted "
-           "netlists. The CTIA, its bias and the sample-and-hold are schematics with estimated wire loads, "
-           "and the accumulator is synthesisable SystemVerilog, co-simulated in ngspice.", "",
+           "All six analog cells (the CTIA, its bias, the subtractor, the trim DAC, the level shifter and "
+           "the sample-and-hold) are drawn and simulated on their extracted netlists, and the accumulator "
+           "is synthesisable SystemVerilog, co-simulated in ngspice.", "",
            "## Ports", "", ports, "",
            "## Operating conditions", "",
            f"You run the channel from a {span((c['vdd'] for c in corner_rows), '.1f')} V analog supply and a "
@@ -423,8 +427,7 @@ def write(root, model_frame, output, sweep_csv="docs/trim_sweep.csv", readme="RE
             "Min and max are taken over every corner and temperature that the row was run at, with the "
             "place of each in parentheses, and typ is the tt corner at 27 C. The column \"from\" says "
             "which netlists made the figure: \"extracted\" is a drawn cell's own extracted layout, "
-            "\"extracted core\" is the whole channel with the three drawn cells extracted and the CTIA, "
-            "bias and sample-and-hold as schematics. The run is the command that made the figure; "
+            "\"extracted channel\" is the whole channel with its six analog cells extracted. The run is the command that made the figure; "
             "`signoff sim CONFIG BENCH --corner C` runs one bench alone.", ""]
     out += characteristic_lines(runs)
     out += ["", "Verdicts of these runs: " + ", ".join(
@@ -437,14 +440,14 @@ def write(root, model_frame, output, sweep_csv="docs/trim_sweep.csv", readme="RE
     out += [""] + [link(f"docs/layout_{name}.png", f"{name} layout") for name in DRAWN]
     out += ["", "## Packet step against trim code", "",
             "The dark packet step at 27 C for every trim code, with the code static from the start of "
-            "the run, on the extracted core. `make trim-sweep` runs it outside CI "
+            "the run, on the netlists that the CSV's first line names. `make trim-sweep` runs it outside CI "
             f"(`{SWEEP_COMMAND}` at tt, ss and ff) and records every code in trim_sweep.csv.", ""]
     out += sweep
     out += ["", link("docs/trim_sweep.png", "the packet step against trim code"), "",
             "## CTIA loop and whole-channel run", "",
             "`make plots` runs copies of the CTIA loop bench and the whole-channel bench at tt that "
             "write their waveforms. The loop gain is the return ratio of the CTIA with the detector and "
-            "feedback load (schematic). The channel run (extracted core) integrates 20 nA, then takes "
+            "feedback load. The channel run integrates 20 nA, then takes "
             "16 packets at 1.9 MHz, then integrates 20 nA against 1.9 MHz of packets for 40 us.", "",
             link("docs/ctia_loop.png", "the CTIA loop gain and phase at tt"), "",
             link("docs/channel_vout.png", "VOUT and PULSE over the whole-channel run at tt"), "",
@@ -495,7 +498,7 @@ def pyplot():
 
 def trim_sweep(folder, csv_path="docs/trim_sweep.csv", png_path="docs/trim_sweep.png"):
     steps = {corner: sweep_steps(folder, corner) for corner in CORNERS}
-    lines = [f"# generated by {GENERATOR} (make trim-sweep): dark packet step at 27 C on the extracted core, from "
+    lines = [f"# generated by {GENERATOR} (make trim-sweep): dark packet step at 27 C on the channel with its drawn cells extracted, from "
              f"`{SWEEP_COMMAND}` for C in tt, ss, ff, where step_static is benches/step.sp with trim_prev tied to trim",
              "code," + ",".join(f"{corner}_step_mv" for corner in CORNERS)]
     lines += [f"{code}," + ",".join(f"{steps[c][code]:.4f}" for c in CORNERS) for code in SWEEP_CODES]
@@ -511,7 +514,7 @@ def trim_sweep(folder, csv_path="docs/trim_sweep.csv", png_path="docs/trim_sweep
     axis.axhspan(48.5, 51.5, color="0.9", label="50 mV +-3%")
     axis.set_xlabel("TRIM code")
     axis.set_ylabel("packet step (mV)")
-    axis.set_title("Dark packet step at 27 C, extracted core", fontsize=10)
+    axis.set_title("Dark packet step at 27 C, drawn cells extracted", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()
@@ -569,7 +572,7 @@ def plots(folder):
     micro = [t * 1e6 for t in time]
     out.plot(micro, vout, linewidth=0.7)
     out.set_ylabel("VOUT (V)")
-    out.set_title("Whole-channel run at tt, extracted core", fontsize=10)
+    out.set_title("Whole-channel run at tt, drawn cells extracted", fontsize=10)
     pulses.plot(micro, pulse, linewidth=0.5)
     pulses.set_ylabel("PULSE (V)")
     pulses.set_xlabel("time (us)")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from layout.merge_fingers import MergeError, merge, number
+from layout.merge_fingers import MergeError, add_wells, merge, number
 
 FINGERS = """\
 * pair, extracted by Magic
@@ -88,3 +88,33 @@ def test_mim_capacitor_is_kept_and_counted():
     assert count == 4
     assert "X9 D S cap_cmim w=1.14u l=1.145u" in merged
     assert sum(line.startswith("X9") for line in merged) == 1
+
+
+def test_resistor_is_kept_and_its_dummy_dropped():
+    lines = [".subckt res A B VSS",
+             "X0 A B VSS rppd w=0.5e-6 l=133e-6",
+             "X1 VSS VSS VSS rppd w=0.5e-6 l=133e-6",
+             ".ends res"]
+    merged, count = merge(lines)
+    assert count == 1
+    assert devices(merged) == [["X0", "A", "B", "VSS", "rppd", "w=0.5e-6", "l=133e-6"]]
+
+
+def test_well_junctions_go_before_ends():
+    merged, _ = merge(FINGERS)
+    wells = ["* junctions of the wells of pair", "Xwell_S S S VSS isolbox w=6.100u l=11.240u"]
+    lines, count = add_wells(merged, wells)
+    assert count == 1
+    assert lines[-2] == "Xwell_S S S VSS isolbox w=6.100u l=11.240u"
+    assert lines[-1] == ".ends pair"
+
+
+def test_no_well_junction_adds_nothing():
+    merged, _ = merge(FINGERS)
+    assert add_wells(merged, ["* junctions of the wells of pair"]) == (merged, 0)
+
+
+def test_garbled_well_junction_fails():
+    merged, _ = merge(FINGERS)
+    with pytest.raises(MergeError):
+        add_wells(merged, ["Xwell_S S S VSS ddnwpsub w=6u"])

@@ -30,6 +30,7 @@ The first-cut circuit met its figures at every corner and at both crossings, sf 
 - **Read check that read nothing.** A check loop named its vectors as `sh_{$&k}`, which `if` does not expand, so it compared nothing and would have passed a failed read. The reads are now stored in one vector and checked with `vecmin`.
 - **NBIAS kicked at the opening.** The release delay first discharged its node through a full NBIAS unit, whose drain swung 3 V just as the gate opened, and the follower bias used a full unit too. NBIAS (the bench stand-in, undecoupled) moved 13 mV at the opening and 22 mV at the start of a window. The delay now uses a 0.3 um tail (0.15 uA) into 6 fF, and the follower bias a half unit into a 1:2 mirror. The kick at the opening is now 2.6 mV, and the largest, at the start of a window, 12.7 mV at tt.
 - **Little room at the top of the range.** At ss, 3.0 V, -20 C the static gain of the first cut (a 10 um PMOS follower) fell by 1% at VIN = 2.07 V, 70 mV above the range. A 20 um follower lowers Vsg by about 45 mV and moves that point to 2.12 V.
+- **Gain rising toward the top on the first layout.** Extracted, the incremental gain ran from 0.987 to 1.002 (`sh_range` 1.36% at tt, -20 C, against 0.14% on the schematic). The SAMPLEB track ran beside the fsrc track, so SAMPLEB coupled 2.22 fF into fsrc against 0.36 fF for SAMPLE; the PMOS pass device stays on longer at higher levels, so more of SAMPLEB's rising edge reached hold through fsrc. With that coupling set equal to SAMPLE's in the netlist the error was 0.15%. Also, the hold track ran over the fsrc well beside the fsrc track (1.90 fF fsrc to hold), which gave 64 uV/us of droop and 0.68% feedthrough. Now SAMPLE and SAMPLEB take the two edge tracks, with stubs alike; fsrc runs between NBIAS and SHOUT; hold runs in Metal2 1.4 um above the follower's well instead of in the channel; and a SHOUT stub separates the pass gate's two strips. Couplings are now SAMPLEB/SAMPLE to fsrc 0.27/0.20 fF, fsrc to hold 0.31 fF and en to hold 0.14 fF. `sh_range` is at most 0.26% (ss, -20 C), with 10 to 15 uV/us of droop and 0.14% feedthrough at tt.
 
 ## Subtractor and trim DAC
 
@@ -113,7 +114,9 @@ elsewhere than D's edge charge; it stays inside the 0.5% that would call for a f
 
 ## Layout
 
-`layout/draw_core.py` draws the three cells with the kit's PCells (`make gds`), and `make
+`layout/draw_core.py` draws the six analog cells with the kit's PCells (`make gds`): the
+subtractor, the DAC and the level shifter in its own body, the CTIA, its bias and the S/H from
+`layout/ctia_cell.py`, `layout/ctia_bias_cell.py` and `layout/sample_hold_cell.py`. `make
 extracted` extracts each with `signoff extract` and merges its parallel fingers with
 `layout/merge_fingers.py`. Each cell's configuration signs off on the merged netlist through
 `extracted`, and `signoff/obels.toml` simulates the same netlists in every channel bench.
@@ -123,6 +126,9 @@ extracted` extracts each with `signoff extract` and merges its parallel fingers 
 | subtractor | 2696 um2 (87.8 x 30.7 um) | 99 (80 diode, 8 M1, 8 dummies, 2 switches, 1 MIM) | 19 | 214 fF |
 | trim_dac | 8028 um2 (60.6 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
 | level_shifter | 230 um2 (16.8 x 13.7 um) | 12 | 12 | 10 fF |
+| ctia_bias | 2936 um2 (135.8 x 21.6 um) | 45 (35 devices, 3 capacitor fingers, 5 MOS and 2 resistor dummies) | 25 | 227 fF |
+| ctia | 1949 um2 (42.0 x 46.4 um) | 40 (9 tail, 12 pair, 2 dummies, 8 cascode, 8 mirror, switch and inverter, 1 MIM) | 14 | 103 fF |
+| sample_hold | 840 um2 (46.2 x 18.2 um) | 17 (15 MOS, 2 MIM) | 14 | 46 fF |
 
 Areas and capacitances are the `area_um2` and `wiring_fF` figures of `signoff run
 signoff/CELL.toml`. The dummies, whose four terminals are one net, are dropped by the merge as
