@@ -2,7 +2,7 @@
 # Drawn by layout/draw_core.py (make gds).
 
 from draw_core import box, pcell, place, wire, via1, polycon, port, polycons, ring  # noqa: F401
-from draw_core import db
+from draw_core import db, mos, strip
 
 # Three bands, bottom to top: the resistor, the NMOS (core row, caps, start-up pull-downs),
 # the PMOS well at VDDA. All x and y are in um from the cell's lower left corner.
@@ -39,18 +39,8 @@ def drop(cell, x, y, m1=True):
     via2(cell, x, y, m2=False)
 
 
-def mos(ly, top, name, x, y, wf, l, ng=1):
-    """One kit MOS of ng series or parallel gates of finger width wf; its strips and gates."""
-    place(top, pcell(ly, name, {"w": "%gu" % (wf * ng), "l": "%gu" % l, "ng": ng}), x, y)
-    fp = l + 0.38
-    strips = [x + 0.15 + fp * i for i in range(ng + 1)]
-    gates = [(x + 0.34 + fp * k, x + 0.34 + fp * k + l) for k in range(ng)]
-    return strips, gates
 
 
-def strip(cell, xs, y1, y2):
-    """Metal1 on a diffusion strip centred on xs, from y1 to y2."""
-    box(cell, "m1", xs - 0.08, y1, xs + 0.08, y2)
 
 
 def gate_contacts(cell, gate, y, up, bar=True):

@@ -2,7 +2,7 @@
 # Drawn by layout/draw_core.py (make gds).
 
 from draw_core import box, pcell, place, wire, via1, polycon, port, polycons, ring  # noqa: F401
-from draw_core import stack
+from draw_core import stack, mos, strip
 
 # Left column, bottom to top: tail rows, input pair, NMOS cascodes, PMOS cascodes and mirror
 # under the VDDA rail; right column: reset switch and its inverter at the IN bar's end, Cf above.
@@ -19,18 +19,8 @@ XMIM, YMIM, WMIM = 27.6, 21.2, 11.49
 XR = 40.3                           # VDDA riser at the right edge
 
 
-def mos(ly, top, name, x, y, wf, l, ng=1):
-    """One kit MOS of ng fingers of width wf; the centres of its strips and its gates' edges."""
-    place(top, pcell(ly, name, {"w": "%gu" % (wf * ng), "l": "%gu" % l, "ng": ng}), x, y)
-    fp = l + 0.38
-    strips = [x + 0.15 + fp * i for i in range(ng + 1)]
-    gates = [(x + 0.34 + fp * k, x + 0.34 + fp * k + l) for k in range(ng)]
-    return strips, gates
 
 
-def strip(cell, xs, y1, y2):
-    """Metal1 on a diffusion strip centred on xs, from y1 to y2."""
-    box(cell, "m1", xs - 0.08, y1, xs + 0.08, y2)
 
 
 def gate_con(cell, gate, y, up):

@@ -60,6 +60,20 @@ def stack(cell, x, y):
         box(cell, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def mos(ly, top, name, x, y, wf, l, ng=1):
+    """One kit MOS of ng fingers of width wf; the centres of its strips and its gates' edges."""
+    place(top, pcell(ly, name, {"w": "%gu" % (wf * ng), "l": "%gu" % l, "ng": ng}), x, y)
+    fp = l + 0.38
+    strips = [x + 0.15 + fp * i for i in range(ng + 1)]
+    gates = [(x + 0.34 + fp * k, x + 0.34 + fp * k + l) for k in range(ng)]
+    return strips, gates
+
+
+def strip(cell, xs, y1, y2):
+    """Metal1 on a diffusion strip centred on xs, from y1 to y2."""
+    box(cell, "m1", xs - 0.08, y1, xs + 0.08, y2)
+
+
 def polycon(cell, x, y):
     """Contact on poly that is already drawn under (x, y), with its Metal1 pad."""
     box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)

@@ -148,24 +148,21 @@ def draw(ly):
     up("SHOUT", xl + 4.53)
     to_vss(xl + 0.15, Y1 - 2)
     to_vss(xl + 8.91, Y1 - 2)
-    xw = xl + 9.66                                      # Xsw, then Xsink sharing sink
-    nmos("1u", "0.45u", xw)
-    up("pgate", xw + 0.15)
-    ngate("en", xw + 0.34, xw + 0.79, xw + 0.565)
-    xs = xw + 1.73
-    nmos("1u", "4u", xs)
-    box(top, "m1", xw + 0.9, Y1 - 1, xs + 0.23, Y1 - 0.7)
-    ngate("NBIAS", xs + 0.34, xs + 4.34, xs + 2.34)
-    to_vss(xs + 4.53, Y1 - 1)
-    xe = xs + 5.28                                      # Xen_n, then Xen_tail sharing en_tail
-    nmos("0.3u", "0.45u", xe)
-    up("en", xe + 0.15)
-    ngate("SAMPLEB", xe + 0.34, xe + 0.79, xe + 0.565)
-    xt = xe + 1.73
-    nmos("0.3u", "4u", xt)
-    box(top, "m1", xe + 0.9, Y1 - 0.3, xt + 0.23, Y1)
-    ngate("NBIAS", xt + 0.34, xt + 4.34, xt + 2.34)
-    to_vss(xt + 4.53, Y1 - 0.3)
+    def switch_and_sink(x, w, drain, gate, joint_y):
+        """A 0.45 um switch, then a 4 um NBIAS sink sharing their middle node, whose x is returned."""
+        nmos(w, "0.45u", x)
+        up(drain, x + 0.15)
+        ngate(gate, x + 0.34, x + 0.79, x + 0.565)
+        xk = x + 1.73
+        nmos(w, "4u", xk)
+        box(top, "m1", x + 0.9, joint_y, xk + 0.23, joint_y + 0.3)
+        ngate("NBIAS", xk + 0.34, xk + 4.34, xk + 2.34)
+        to_vss(xk + 4.53, joint_y)
+        return xk
+
+    xs = switch_and_sink(xl + 9.66, "1u", "pgate", "en", Y1 - 1)       # Xsw, Xsink
+    xe = xs + 5.28
+    xt = switch_and_sink(xe, "0.3u", "en", "SAMPLEB", Y1 - 0.3)         # Xen_n, Xen_tail
     x_end = xt + 4.68
 
     # PMOS band: Xen_p, then the mirror with its diode between the two sources

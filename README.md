@@ -32,36 +32,38 @@ integrator output onto the column line.
 
 ## Results
 
-The subtractor, the trim DAC and the level shifter are drawn (`layout/draw_core.py`), and every
-channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
-wiring capacitance. The CTIA, its bias and the sample-and-hold are schematics with estimated
-wire loads. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit da4bb94; the last column names the bench that
-`signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt (3.3 V, 27 C), ss
-(3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic, 85 C, best-case
-passives). signoff labels every row of this configuration "on the schematic", since each run
-mixes drawn and schematic cells; each run folder's `cells.spice` holds the extracted
-subcircuits of the three drawn cells.
+All six analog cells are drawn (`layout/draw_core.py` and one module a cell under `layout/`):
+the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold, and
+every channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
+wiring capacitance. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit e63f09b; the last column
+names the bench that `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt
+(3.3 V, 27 C), ss (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic,
+85 C, best-case passives). signoff labels every row of this configuration "on the schematic",
+since it names the netlists of a configuration by its own cells; each run folder's
+`cells.spice` holds the extracted subcircuits of all six cells. The junctions of the S/H's two
+wells on signal nets are in no signed-off run (Magic does not extract them); `make
+well-junctions` runs the S/H's rows with them, and the item is on the pending list.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| whole-channel residue error | +-5 mV | -0.31 mV | -0.55 mV | +0.67 mV | `channel` |
-| residue error at 50 nA, code 32768 (200 packets at 5 MHz), own row | +-5 mV | -3.35 mV | -3.42 mV | -2.42 mV | `channel_max_rate` |
-| analog power at 3.3 V | 80 uW | 48.5 uW | | | `channel` |
-| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 50.12 / 50.09 / 50.06 mV | code 23: 50.05 / 50.03 / 50.00 mV | code 9: 50.10 / 50.10 / 50.09 mV | `step_trimmed` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.37 / 0.35 / 0.33% | | | `step` |
-| packet change 1 to 5 MHz | 0.5% | 0.0001% | 0.0004% | 0.020% | `rate` |
+| whole-channel residue error | +-5 mV | +2.09 mV | +1.42 mV | +2.81 mV | `channel` |
+| residue error at 50 nA, code 32768 (200 packets at 5 MHz), own row | +-5 mV | -0.66 mV | -1.22 mV | +0.01 mV | `channel_max_rate` |
+| analog power at 3.3 V | 80 uW | 48.6 uW | | | `channel` |
+| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 49.74 / 49.71 / 49.68 mV | code 24: 50.35 / 50.32 / 50.29 mV | code 9: 49.68 / 49.68 / 49.66 mV | `step_trimmed` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.30 / 0.28 / 0.27% | | | `step` |
+| packet change 1 to 5 MHz | 0.5% | 0.0036% | 0.0036% | 0.0065% | `rate` |
 | CTIA DC gain | 60 dB | 78.5 dB | 81.4 dB | 77.2 dB | `ctia_loop` |
-| CTIA phase margin | 60 deg | 83.4 deg | 83.2 deg | 83.6 deg | `ctia_loop` |
+| CTIA phase margin | 60 deg | 83.4 deg | 83.1 deg | 83.5 deg | `ctia_loop` |
 | CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `ctia_startup` |
 | CTIA swing above VREF | 1.0 V at ss | | 1.55 V | | `ctia_swing` |
-| output noise, estimate (not met, out of reach) | 700 uV (stretch) | 1058 uV | 973 uV | 1155 uV | `noise` |
-| model residue less transistor residue | +-3 mV | +0.51 mV | +0.12 mV | +1.14 mV | `model` |
+| output noise, estimate (not met, out of reach) | 700 uV (stretch) | 1058 uV | 974 uV | 1156 uV | `noise` |
+| model residue less transistor residue | +-3 mV | -0.57 mV | -0.81 mV | +0.68 mV | `model` |
 | accumulator bench failures, setup / hold slack over the slow and fast corners, routed violations | 0 / 0 ns / 0 ns / 0 | 0 / 4.38 ns / 0.106 ns / 0 | | | `pfm_bench`, `pfm_flow` |
 
 The project's own rows, from its design reviews, are met at every corner: room below VREF at
-least 0.31 V (0.25 V), S/H range error at most 0.24% (1%), S/H gain match at most 0.046%
-(0.3%), SHOUT against VOUT residue within 0.38 mV (2 mV), a read gap of 247 ns (200 ns) and
+least 0.31 V (0.25 V), S/H range error at most 0.26% (1%), S/H gain match at most 0.054%
+(0.3%), SHOUT against VOUT residue within 0.92 mV (2 mV), a read gap of 247 ns (200 ns) and
 VGS1's time constant after an MSB change of TRIM at most 2.39 us (2.85 us, a seventh of the
 trim's 20 us wait).
 
@@ -73,6 +75,13 @@ one row on the extracted cell at every corner:
 | subtractor | 2696 um2 | packet charge change between 1 and 5 MHz | 0.5% | 0.014% (ss) |
 | trim_dac | 8028 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.5% (ss, 85 C) |
 | level_shifter | 230 um2 | pulse width change between 1 and 5 MHz | +-0.5 ns | 0.0003 ns (tt) |
+| ctia_bias | 2936 um2 | CTIA bias start-up ratio | 0.9 to 1.1 | 1.00 (every corner) |
+| ctia | 1949 um2 | CTIA DC gain | 60 dB | 77.2 dB (ff) |
+| sample_hold | 840 um2 | S/H gain at VREF against VREF - 0.2 V | 0.3% | 0.054% (ff) |
+
+The six analog cells take 16,679 um2 together (their drawn outlines as `signoff run
+signoff/CELL.toml` measures them, not yet placed as one channel); the accumulator's routed
+standard cells take 2,656 um2 more (`pfm_flow`, 207 cells).
 
 The accumulator's rows come from its Icarus benches (`rtl/tb/`: a self-checking bench against a
 reference model at codes 0 to 65535 with code changes and resets in mid-run, and a reset test
@@ -104,11 +113,12 @@ make typical      # whole channel at tt: residue, its expected value and the err
 make test         # unit tests, then signoff run over every corner, then signoff/pending
 ```
 
-`make gds` draws the subtractor, the trim DAC and the level shifter into `build/gds/` with
-KLayout's Python module and the kit's PCells (`$PYTHON_EXE`, which has `klayout.db`). `make
-extracted` extracts each drawn cell with `signoff extract` and merges its parallel fingers into
-the schematic's devices (`layout/merge_fingers.py`), the netlists that every bench simulates.
-`make layout` then runs the three cells' own sign-offs: DRC, LVS, extraction and one row each.
+`make gds` draws the six analog cells into `build/gds/` with KLayout's Python module and the
+kit's PCells (`$PYTHON_EXE`, which has `klayout.db`). `make extracted` extracts each drawn cell
+with `signoff extract` and merges its parallel fingers into the schematic's devices
+(`layout/merge_fingers.py`), the netlists that every bench simulates. `make layout` then runs
+the six cells' own sign-offs: DRC, LVS, extraction and one row each. `make well-junctions` runs
+the S/H's rows at tt, ss and ff with its wells' junctions added (outside CI, a few CPU-minutes).
 `make trim CORNER=ss` runs the production trim at 27 C and writes the code and the step to
 `build/trim/ss.txt`. `make corners` runs `signoff run` on the channel alone. `make test` runs
 the unit tests and then `signoff run` on every configuration in `signoff/`, even after one has
@@ -200,7 +210,8 @@ which their `pydeps` step installs with pip where it is missing; `make datasheet
 
 `analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the top), `rtl/` the
 accumulator and its benches (`rtl/tb/`), `flow/` its OpenROAD flow script and configuration,
-`benches/` the ngspice decks, `layout/` the drawing script and the finger merge,
+`benches/` the ngspice decks, `layout/` the drawing script (with one module for each of the CTIA,
+its bias and the S/H) and the finger merge,
 `obels/` the Python measurement scripts and the trim search, `tests/` their unit tests and the
 planted faults, `signoff/` the configurations (the channel, one for each drawn cell, and their
 shared corners) and the pending list, and `docs/` the design review, the design notes and a

@@ -201,6 +201,127 @@ and CI took 33.5 minutes; with eight 20 um units (19 devices) it took 42 CPU-sec
 - **MIM in the finger merge.** `layout/merge_fingers.py` stopped on the MIM's line; it now keeps
   capacitor devices as they are and counts each as one device.
 
+### CTIA, bias and S/H drawn
+
+The six cells' outlines add up to 16,679 um2 (2,936 for the bias, 1,949 for the CTIA, 2,696 for
+the subtractor, 8,028 for the DAC, 230 for the level shifter and 840 for the S/H), and the
+accumulator's routed standard cells to 2,656 um2 (`pfm_flow`).
+
+- **CTIA.** The left column holds, bottom to top, a VSS tap bar, the nine tail units (rows of
+  five and four, gates joined in poly), the input pair as one row of twelve 10 um fingers in the
+  order ABBAABBAABBA with separate dummies at both ends (an exact common centroid, three fingers
+  draining each way per device; IN gates contacted above the row, VREF gates below), the NMOS
+  cascodes side by side and alike, then the PMOS cascodes and the mirror under a VDDA rail. The
+  reset switch sits at the end of the IN bar, its inverter below it with RST's contact on the
+  far side from IN and VOUT, and Cf (one cap_cmim) above it with VOUT on TopMetal1 and IN on the
+  Metal5 plate. Wire estimates `Cw_in` and `Cw_vout` left the schematic.
+- **Bias.** The resistor is six rppd strips of 0.5 x 133 um at 1 um pitch, the outer two dummies
+  on VSS, the four pieces joined in series at alternate ends. The NMOS row holds the eight K
+  units with XMN1 in their middle (dummies at the ends), then XMN3 and the NCAS stack above it;
+  the PMOS row holds the mirror units alike and oriented alike, the start-up branch at the end
+  as one block of the drawing. XMC1..3 are drawn as two 5 um fingers each (`ng=2`, same w and l)
+  so that a well tap sits beside each.
+- **S/H.** Left to right: the NMOS follower in its isolated p-well (nBuLay under a VDDA n-well
+  ring of ntaps, body tap on SHOUT), the PMOS follower in its own n-well tied to fsrc, the pass
+  gate's two devices one above the other and alike, and the bias in two bands facing a channel
+  of Metal2 tracks. The hold MIM sits over the channel on its VSS plate with the 6 fF Cen beside
+  it. signoff's LVS serves the isolated p-well: the extracted NMOS has its body on SHOUT, and with
+  the nBuLay left out Magic joins SHOUT to the substrate and LVS fails (the planted fault
+  `sh_pwell_open`).
+
+IN's extracted capacitance to the switching lines (merged netlists, `make extracted`): RST
+0.030 fF and RSTB 0.049 fF in the CTIA, PHB 0.008 fF and PH none in the subtractor; VOUT's is
+0.024 fF to RST and 0.054 fF to RSTB. RST and RSTB move in opposite directions, so at the reset's
+release they net about 63 aC into IN, 0.3 mV at VOUT. SAMPLE and SAMPLEB are in the S/H cell,
+and each cell is extracted alone, so couplings between cells (the channel's top wiring is not
+drawn) are in no run. IN's total is 18.1 fF in the CTIA, of which 9.85 fF is Cf's bottom plate
+to the substrate, 2.3 fF to the pair's IN-side drain and 2.2 fF to its tail, and 1.53 fF to VOUT,
+which adds 0.77% to Cf (the packet step reads 49.74 mV against 50.12 mV at tt).
+
+Traps met drawing them:
+
+- **pSD between PMOS units.** The PCell draws pSD 0.18 um past the active area, so units at 5.2
+  um pitch (bias) and PCells of 0.3, 1 and 5 um side by side (S/H) left notches (pSD.b). One pSD
+  box covers each PMOS row.
+- **Thick-oxide box at a tap bar.** TGO ended flush with the bias's VSS tap bar (TGO.a); it
+  reaches 0.3 um past both ends.
+- **Latch-up distance.** Six 5 um capacitor fingers in one well with one tap left P+ 63 um from
+  a tie (LU.a); three two-finger devices with a tap beside each.
+- **A broken start-up bar.** Moving the start-up NMOS broke the Metal1 bar from the `dead` riser
+  to XMPS5's gate (Cnt.h, M1.c, V1.c1, and LVS split `dead`); the bar runs from XMPS4's drain
+  strip past the riser.
+- **Resistors in the finger merge.** `layout/merge_fingers.py` stopped on the rppd lines; it keeps
+  resistors as they are and drops a dummy resistor, whose ends and body are one net.
+- **Metal2 at the pair's riser.** The riser of the pair's x2 line landed 0.01 um from a cascode
+  via pad (M2.b); it stands on that via's own x with a Metal2 patch to the pair's pad.
+- **nBuLay under a tap ring.** The ntap1 PCell draws its own nBuLay 0.24 um past the tap, which
+  put nBuLay 0.76 um from the follower's N+ (NBL.e); one nBuLay box under the ring and the p-well
+  replaces them. NBL.c (3.2 um between nBuLays of different nets) and NBL.d (2.2 um to another
+  net's n-well) set the PMOS follower's place.
+- **Device probes in an extracted bench.** `benches/ctia_startup.sp` read the bias's device
+  currents by schematic name, which the extracted netlist renumbers, so every corner stopped. It
+  reads supply currents only, and the start-up branch's own current (about 5 nA) is no longer
+  printed.
+- **Two drawings at once.** The kit's PCell library writes a fixed-name file in the temp folder
+  as it loads and removes it after, so the two planted faults that redraw the cells, built side
+  by side, collided (`FileNotFoundError: /tmp/via_stack_code_pre.py`). `make gds` gives each
+  drawing its own temp folder.
+
+**Well junctions.** The PMOS follower's n-well on fsrc (6.10 x 11.24 um, 68.6 um2) and the NMOS
+follower's isolated p-well on SHOUT (the ring's hole, 5.92 x 7.12 um, 42.2 um2, in an nBuLay and
+ring of 8.88 x 10.08 um on VDDA) put their junctions on those nets: 19 fF and 38 fF at 1 V by
+the kit's `isolbox` (its p-well node on its well node gives the n-well's junction to the
+substrate alone; the hole's area and perimeter are given as drawn, since the model's own
+formula assumes a 1.05 um ring where this one is 1.48 um). The drawing records each well as it
+draws it (`nwell_junction`, `pwell_junction` in `layout/draw_core.py`), `make gds` writes them to
+`build/gds/CELL.wells`, and `make extracted` writes `build/extracted/CELL.wells.spice`, the
+merged netlist with them added. signoff refuses that netlist ("not an extraction of this cell:
+isolbox: 2 in the layout, 0 in the schematic"), and Magic extracts no well junction, so no
+signed-off run carries them; the item stays on the pending list with a `tool:` reason. `make
+well-junctions` stands in: it runs `sh_gain` and `sample_hold` at tt, ss and ff with and without
+them. With them `sh_gain_match` reads 0.042, 0.042 and 0.057% (0.038, 0.042 and 0.054% without)
+and `sh_range` at most 0.24% (0.26% without), both met.
+
+**The planted faults on the drawn cells.** `bias_no_startup` removes the start-up branch from the
+bias's schematic and from its drawing (one block of `layout/ctia_bias_cell.py`); `sh_well_vdda`
+ties the PMOS follower's well to VDDA in the schematic and straps its well tap to the VDDA rail
+in the drawing. Both are built with `make extracted`, so LVS matches and the extracted netlist
+carries the slip. `signoff run signoff/obels.toml --only faults` (a run of its own, with the
+first S/H drawing) read the bias ratio at 2.3e-7 at ss and `sh_gain_match` at 0.354% at ss
+(0.217 to 0.354% over the corners), both caught; a run by hand on a copy with the final S/H
+drawing read `sh_gain_match` at 0.314, 0.376 and 0.276% at tt, ss and ff, with the S/H gain at
+0.744 at tt against 0.990 (the model's S/H gain moves with it). The layout fault `sh_pwell_open`
+leaves the nBuLay out; LVS fails with SHOUT shorted to the substrate (`signoff run
+signoff/sample_hold.toml`).
+
+**The residue moved with the extraction.** The 20 nA residue error at tt read -0.33 mV with the
+CTIA, its bias and the S/H as schematics (their wire estimates removed), and +2.33 mV with all
+six cells extracted and the first S/H drawing. `signoff sim` of `channel` at tt with one cell at a
+time back on its schematic split it: the bias moves nothing, the first S/H drawing +1.36 mV
+(its sh_error read 2.00 mV, over the check's 2 mV, which the S/H redraw above removed), and the
+CTIA +1.30 mV. In the CTIA's netlist, taking out IN's capacitances but to VOUT moved it by
++0.31 mV (RST and RSTB's couplings, as estimated above), taking out IN to VOUT, VOUT's other
+capacitances, VOUT to NCAS, or every junction area and perimeter moved it by at most 0.05 mV.
+So the CTIA's share is in its internal nodes or its devices as drawn and is not yet isolated.
+With the redrawn S/H, CI's `signoff run signoff/obels.toml` (commit e63f09b) reads the 20 nA error
+at +2.09, +1.42 and +2.81 mV at tt, ss and ff, inside +-5 mV, and the 50 nA error (`residue_max_rate`)
+at -0.66, -1.22 and +0.01 mV, where it read -3.35, -3.42 and -2.42 mV: the same shift, against the
+sign of the background's term. The other channel rows moved little against the run of commit
+da4bb94: the packet mismatch 0.27 to 0.30% (0.33 to 0.37%), the trimmed steps 49.66 to 50.35 mV
+(ss now trims to code 24), the rate change at most 0.0065%, the model's match -0.81 to +0.68 mV,
+the noise estimate 1,058, 974 and 1,156 uV, and the power 48.6 uW. The trimmed steps and the
+packet step read about 0.8% lower at tt (49.74 against 50.12 mV before the trim), which is IN to
+VOUT's 1.53 fF added to Cf.
+
+**Deck time and devices.** With the CTIA, its bias and the S/H extracted, the channel's cells hold
+128 devices and 549 wiring capacitors, against 148 devices and 340 capacitors with the three
+as schematics. `signoff sim signoff/obels.toml step --corner tt --samples 0 --at temp=27 -j 1`
+took 62.9 CPU-seconds against 42.7, and `signoff sim signoff/obels.toml channel --corner tt -j
+1` 168.7 against 141.4 (`/usr/bin/time`, with other runs on the machine). CI's `.ci/run` on a
+clean clone of commit e63f09b passed in 33.3 minutes of wall time and 12,880 CPU-seconds on 8
+cores (24.0 minutes and 9,811 CPU-seconds before), with SIGNOFF PASS on all seven configurations
+and all five planted faults caught.
+
 ## Packet mismatch by source
 
 The packet mismatch was split by runs with mismatch on one part only: every other device
@@ -477,6 +598,10 @@ From the run folders' file times:
 | model | 3 | 831 |
 | channel_max_rate | 3 | 767 |
 | channel | 3 | 435 |
+
+With all six analog cells extracted, `.ci/run` on a clean clone of commit e63f09b passed in 33.3
+minutes of wall time and 12,880 CPU-seconds on 8 cores (design notes, Layout: deck time and
+devices), inside the 35 minutes that CI aims at with the channel fully drawn.
 
 ## Accumulator
 
