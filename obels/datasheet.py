@@ -305,6 +305,16 @@ def worst(row):
     return max(row.values, key=lambda v: abs(v.value))
 
 
+def flow_cell_area(run):
+    """The accumulator's standard-cell area that the routed flow printed in the channel's run."""
+    logs = sorted((run.folder / "spec" / "pfm_flow").glob("*/command.log"))
+    areas = [float(m.group(1)) for log in logs
+             for m in re.finditer(r"(?m)^cell_area_um2 = ([0-9.]+)$", log.read_text())]
+    if len(areas) != 1:
+        raise DatasheetError(f"{len(areas)} lines cell_area_um2 in the pfm_flow logs of {run.folder}, not one")
+    return areas[0]
+
+
 def reference_lines(runs):
     gain, gain_from = figure(runs, "ctia_dc_gain", Row.least)
     swing, swing_from = figure(runs, "ctia_swing", Row.least)
@@ -313,9 +323,7 @@ def reference_lines(runs):
     residue, residue_from = figure(runs, "residue", worst)
     mismatch, mismatch_from = figure(runs, "packet_mismatch", Row.greatest)
     area = sum(runs[name].report["figures"][f"{name}.area_um2"] for name in DRAWN)
-    logic = runs[CHANNEL].report["figures"].get("pfm_flow.cell_area_um2")
-    if logic is None:
-        raise DatasheetError("the channel's report has no pfm_flow.cell_area_um2")
+    logic = flow_cell_area(runs[CHANNEL])
     logic_from = "routed netlist (`pfm_flow`)"
 
     # effective well: packets at the 5 MHz ceiling over a 10 ms frame, plus Cf's own swing

@@ -25,7 +25,7 @@ OBELS is a pixel-channel macro for a short-wave infrared focal-plane readout on 
                                               +------+
 ```
 
-The subtractor, the trim DAC and the level shifter are drawn and simulated on their extracted netlists. The CTIA, its bias and the sample-and-hold are schematics with estimated wire loads, and the accumulator is synthesisable SystemVerilog, co-simulated in ngspice.
+All six analog cells (the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold) are drawn and simulated on their extracted netlists, and the accumulator is synthesisable SystemVerilog, co-simulated in ngspice.
 
 ## Ports
 
@@ -117,39 +117,42 @@ which their `pydeps` step installs with pip where it is missing; `make datasheet
 
 ## Electrical characteristics
 
-Min and max are taken over every corner and temperature that the row was run at, with the place of each in parentheses, and typ is the tt corner at 27 C. The column "from" says which netlists made the figure: "extracted" is a drawn cell's own extracted layout, "extracted core" is the whole channel with the three drawn cells extracted and the CTIA, bias and sample-and-hold as schematics. The run is the command that made the figure; `signoff sim CONFIG BENCH --corner C` runs one bench alone.
+Min and max are taken over every corner and temperature that the row was run at, with the place of each in parentheses, and typ is the tt corner at 27 C. The column "from" says which netlists made the figure: "extracted" is a drawn cell's own extracted layout, "extracted channel" is the whole channel with its six analog cells extracted. The run is the command that made the figure; `signoff sim CONFIG BENCH --corner C` runs one bench alone.
 
 | parameter | min | typ (tt) | max | unit | limit | from | run |
 |---|---|---|---|---|---|---|---|
-| integrator-output step of one packet, with the trim code found by the production search at 27 C, extracted core | 49.996 (ss, 85 C) | 50.091 | 50.12 (tt, -20 C) | mV | at least 48.5, at most 51.5 | extracted core | `signoff run signoff/obels.toml`, bench `step_trimmed` |
-| packet step before trim at the mid trim code, fixed-seed mismatch, extracted core | 0.32785 (tt, 85 C) | 0.35176 | 0.37476 (tt, -20 C) | % (sigma/mean) | at most 1 | extracted core | `signoff run signoff/obels.toml`, bench `step` |
-| stretch: packet mismatch of 0.5% | 0.32785 (tt, 85 C) | 0.35176 | 0.37476 (tt, -20 C) | % (sigma/mean) | at most 0.5 | extracted core | `signoff run signoff/obels.toml`, bench `step` |
-| magnitude of the packet change between pulse rates of 1 MHz and 5 MHz | 0.00014 (tt) | 0.00014 | 0.02002 (ff) | % | at most 0.5 | extracted core | `signoff run signoff/obels.toml`, bench `rate` |
-| residue after 40 us of 20 nA less 1.9 MHz of packets, minus (photocurrent x time - packets x measured packet) / Cf | -0.3087 (tt) | -0.3087 | -0.3087 (tt) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| the same whole-channel residue error at every corner | -0.5474 (ss) | -0.3087 | 0.6688 (ff) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| mean power from the 3.3 V supply over the whole-channel run | 48.521 (tt) | 48.521 | 48.521 (tt) | uW | at most 80 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| CTIA open-loop DC gain with the detector and feedback load | 77.225 (ff) | 78.514 | 81.437 (ss) | dB | at least 60 | schematic | `signoff run signoff/obels.toml`, bench `ctia_loop` |
-| phase margin of the CTIA loop with the detector and feedback load | 83.162 (ss) | 83.431 | 83.559 (ff) | deg | at least 60 | schematic | `signoff run signoff/obels.toml`, bench `ctia_loop` |
-| CTIA bias current after supply ramps from 0 V (fast and slow), over the design current of the running state; the value farthest from 1 | 1 (tt) | 1 | 1 (tt) | ratio | at least 0.9, at most 1.1 | schematic | `signoff run signoff/obels.toml`, bench `ctia_startup` |
-| CTIA output swing over which the integrator stays linear | 1.5453 (ss) | not run at tt | 1.5453 (ss) | V | at least 1 | schematic | `signoff run signoff/obels.toml`, bench `ctia_swing` |
-| estimate from .noise, reset kT/C included | 972.99 (ss) | 1057.7 | 1155.4 (ff) | uV rms | at most 700 | extracted core | `signoff run signoff/obels.toml`, bench `noise` |
-| model residue minus transistor residue on the whole-channel run, model parameters from the same corner | 0.1188 (ss) | 0.5132 | 1.1355 (ff) | mV | at least -3, at most 3 | extracted core | `signoff run signoff/obels.toml`, bench `model` |
+| integrator-output step of one packet, with the trim code found by the production search at 27 C, extracted core | 49.656 (ff, 85 C) | 49.712 | 50.35 (ss, -20 C) | mV | at least 48.5, at most 51.5 | extracted | `signoff run signoff/obels.toml`, bench `step_trimmed` |
+| packet step before trim at the mid trim code, fixed-seed mismatch, extracted core | 0.26536 (tt, 85 C) | 0.28147 | 0.29598 (tt, -20 C) | % (sigma/mean) | at most 1 | extracted channel | `signoff run signoff/obels.toml`, bench `step` |
+| stretch: packet mismatch of 0.5% | 0.26536 (tt, 85 C) | 0.28147 | 0.29598 (tt, -20 C) | % (sigma/mean) | at most 0.5 | extracted channel | `signoff run signoff/obels.toml`, bench `step` |
+| magnitude of the packet change between pulse rates of 1 MHz and 5 MHz | 0.0036 (tt) | 0.0036 | 0.00646 (ff) | % | at most 0.5 | extracted | `signoff run signoff/obels.toml`, bench `rate` |
+| residue after 40 us of 20 nA less 1.9 MHz of packets, minus (photocurrent x time - packets x measured packet) / Cf | 2.0859 (tt) | 2.0859 | 2.0859 (tt) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
+| the same whole-channel residue error at every corner | 1.4163 (ss) | 2.0859 | 2.8133 (ff) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
+| mean power from the 3.3 V supply over the whole-channel run | 48.559 (tt) | 48.559 | 48.559 (tt) | uW | at most 80 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
+| CTIA open-loop DC gain with the detector and feedback load | 77.227 (ff) | 78.514 | 81.437 (ss) | dB | at least 60 | extracted | `signoff run signoff/obels.toml`, bench `ctia_loop` |
+| phase margin of the CTIA loop with the detector and feedback load | 83.099 (ss) | 83.376 | 83.51 (ff) | deg | at least 60 | extracted | `signoff run signoff/obels.toml`, bench `ctia_loop` |
+| CTIA bias current after supply ramps from 0 V (fast and slow), over the design current of the running state; the value farthest from 1 | 1 (tt) | 1 | 1 (tt) | ratio | at least 0.9, at most 1.1 | extracted | `signoff run signoff/obels.toml`, bench `ctia_startup` |
+| CTIA output swing over which the integrator stays linear | 1.546 (ss) | not run at tt | 1.546 (ss) | V | at least 1 | extracted | `signoff run signoff/obels.toml`, bench `ctia_swing` |
+| estimate from .noise, reset kT/C included | 973.61 (ss) | 1058.5 | 1156.4 (ff) | uV rms | at most 700 | extracted | `signoff run signoff/obels.toml`, bench `noise` |
+| model residue minus transistor residue on the whole-channel run, model parameters from the same corner | -0.8131 (ss) | -0.5742 | 0.6792 (ff) | mV | at least -3, at most 3 | extracted | `signoff run signoff/obels.toml`, bench `model` |
 | self-checking bench and reset test in Icarus: failed checks and unknown outputs | 0 (tt) | 0 | 0 (tt) | count | at most 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_bench` |
 | worst setup slack of the routed accumulator at the slow and fast corners | 4.379 (tt) | 4.379 | 4.379 (tt) | ns | at least 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
 | worst hold slack of the routed accumulator at the slow and fast corners | 0.106 (tt) | 0.106 | 0.106 (tt) | ns | at least 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
 | routing, antenna and DRC violations of the routed accumulator | 0 (tt) | 0 | 0 (tt) | count | at most 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
-| linear room of the CTIA below VREF, where the dark packet reads go | 0.31279 (ff) | 0.43356 | 0.52133 (ss) | V | at least 0.25 | schematic | `signoff run signoff/obels.toml`, bench `ctia_swing` |
-| worst incremental gain error of the sample-and-hold from VREF - 0.25 V to VREF + 1.0 V | 0.076346 (ff, 27 C) | 0.098008 | 0.23536 (ss, -20 C) | % | at most 1 | schematic | `signoff run signoff/obels.toml`, bench `sample_hold` |
-| S/H gain at VREF against VREF - 0.2 V, read as the trim reads it | 0.019446 (tt) | 0.019446 | 0.046197 (ff) | % | at most 0.3 | extracted core | `signoff run signoff/obels.toml`, bench `sh_gain` |
-| residue read on SHOUT less the residue read on VOUT | -0.3804 (ss) | 0.1905 | 0.3457 (ff) | mV | at least -2, at most 2 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
-| the residue error of the 40 us run at 50 nA with code 32768 (5 MHz of packets, 200 packets), read as the residue row reads it | -3.4248 (ss) | -3.3547 | -2.4173 (ff) | mV | at least -5, at most 5 | extracted core | `signoff run signoff/obels.toml`, bench `channel_max_rate` |
+| linear room of the CTIA below VREF, where the dark packet reads go | 0.31361 (ff) | 0.43422 | 0.52193 (ss) | V | at least 0.25 | extracted | `signoff run signoff/obels.toml`, bench `ctia_swing` |
+| worst incremental gain error of the sample-and-hold from VREF - 0.25 V to VREF + 1.0 V | 0.049941 (ff, -20 C) | 0.10391 | 0.25976 (ss, -20 C) | % | at most 1 | extracted | `signoff run signoff/obels.toml`, bench `sample_hold` |
+| S/H gain at VREF against VREF - 0.2 V, read as the trim reads it | 0.038038 (tt) | 0.038038 | 0.053943 (ff) | % | at most 0.3 | extracted channel | `signoff run signoff/obels.toml`, bench `sh_gain` |
+| residue read on SHOUT less the residue read on VOUT | -0.3335 (ss) | 0.3129 | 0.9179 (ff) | mV | at least -2, at most 2 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
+| the residue error of the 40 us run at 50 nA with code 32768 (5 MHz of packets, 200 packets), read as the residue row reads it | -1.2209 (ss) | -0.6607 | 0.0087 (ff) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel_max_rate` |
 | time constant of VGS1 after an MSB change of TRIM, at most a seventh of the trim's 20 us wait (obels/packet.py) | 1.8845 (ss) | 2.1013 | 2.387 (ff) | us | at most 2.85 | extracted | `signoff run signoff/obels.toml`, bench `vgs1_settle` |
-| quiet gap from the last counted pulse to the residue read | 247.33 (ss) | 247.37 | 247.39 (ff) | ns | at least 200 | extracted core | `signoff run signoff/obels.toml`, bench `channel` |
+| quiet gap from the last counted pulse to the residue read | 247.33 (ss) | 247.37 | 247.39 (ff) | ns | at least 200 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
 | packet charge change of the subtractor alone between pulse rates of 1 MHz and 5 MHz | 0.003194 (ff) | 0.0037682 | 0.014358 (ss) | % | at most 0.5 | extracted | `signoff run signoff/subtractor.toml`, bench `subtractor` |
 | the smaller of the DAC's range below IREF at code 0 and above it at code 31 | 21.46 (ss, 85 C) | 21.77 | 22.09 (ff, -20 C) | % | at least 20 | extracted | `signoff run signoff/trim_dac.toml`, bench `dac_range` |
 | change of the switch pulse width between pulse rates of 1 MHz and 5 MHz, 0.5% of a packet | -0.000243 (ss) | 0.0002997 | 0.0002997 (tt) | ns | at least -0.5, at most 0.5 | extracted | `signoff run signoff/level_shifter.toml`, bench `level_shifter` |
+| CTIA bias current after supply ramps from 0 V (fast and slow), over the running state's; the value farthest from 1 | 1 (tt) | 1 | 1 (tt) | ratio | at least 0.9, at most 1.1 | extracted | `signoff run signoff/ctia_bias.toml`, bench `ctia_startup` |
+| CTIA open-loop DC gain, IN to VOUT, with the channel's bias and loads | 77.227 (ff) | 78.514 | 81.437 (ss) | dB | at least 60 | extracted | `signoff run signoff/ctia.toml`, bench `ctia_loop` |
+| S/H gain at VREF against VREF - 0.2 V, read as the trim reads it | 0.038038 (tt) | 0.038038 | 0.053842 (ff) | % | at most 0.3 | extracted | `signoff run signoff/sample_hold.toml`, bench `sh_gain` |
 
-Verdicts of these runs: `signoff run signoff/obels.toml` PASS, `signoff run signoff/subtractor.toml` PASS, `signoff run signoff/trim_dac.toml` PASS, `signoff run signoff/level_shifter.toml` PASS. OPEN means that every failed or unmeasured row is on the project's pending list.
+Verdicts of these runs: `signoff run signoff/obels.toml` PASS, `signoff run signoff/subtractor.toml` PASS, `signoff run signoff/trim_dac.toml` PASS, `signoff run signoff/level_shifter.toml` PASS, `signoff run signoff/ctia_bias.toml` PASS, `signoff run signoff/ctia.toml` PASS, `signoff run signoff/sample_hold.toml` PASS. OPEN means that every failed or unmeasured row is on the project's pending list.
 
 ## Layout
 
@@ -160,14 +163,20 @@ Each drawn cell's area is reported only and has no limit. The figures come from 
 | subtractor | 2696 um2 | 214 fF | pass | pass |
 | trim_dac | 8028 um2 | 1301 fF | pass | pass |
 | level_shifter | 230 um2 | 10 fF | pass | pass |
+| ctia_bias | 2936 um2 | 227 fF | pass | pass |
+| ctia | 1949 um2 | 103 fF | pass | pass |
+| sample_hold | 840 um2 | 46 fF | pass | pass |
 
 ![subtractor layout](layout_subtractor.png)
 ![trim_dac layout](layout_trim_dac.png)
 ![level_shifter layout](layout_level_shifter.png)
+![ctia_bias layout](layout_ctia_bias.png)
+![ctia layout](layout_ctia.png)
+![sample_hold layout](layout_sample_hold.png)
 
 ## Packet step against trim code
 
-The dark packet step at 27 C for every trim code, with the code static from the start of the run, on the extracted core. `make trim-sweep` runs it outside CI (`signoff sim build/trim_sweep/sweep.toml step_static --corner C --samples 0 --at temp=27 --at trim=0,1,...,31 -j 3` at tt, ss and ff) and records every code in trim_sweep.csv.
+The dark packet step at 27 C for every trim code, with the code static from the start of the run, on the netlists that the CSV's first line names. `make trim-sweep` runs it outside CI (`signoff sim build/trim_sweep/sweep.toml step_static --corner C --samples 0 --at temp=27 --at trim=0,1,...,31 -j 3` at tt, ss and ff) and records every code in trim_sweep.csv.
 
 | trim code | tt step (mV) | ss step (mV) | ff step (mV) |
 |---|---|---|---|
@@ -181,7 +190,7 @@ One trim code moves the step by 0.716 mV at tt, 0.651 mV at ss, 0.796 mV at ff o
 
 ## CTIA loop and whole-channel run
 
-`make plots` runs copies of the CTIA loop bench and the whole-channel bench at tt that write their waveforms. The loop gain is the return ratio of the CTIA with the detector and feedback load (schematic). The channel run (extracted core) integrates 20 nA, then takes 16 packets at 1.9 MHz, then integrates 20 nA against 1.9 MHz of packets for 40 us.
+`make plots` runs copies of the CTIA loop bench and the whole-channel bench at tt that write their waveforms. The loop gain is the return ratio of the CTIA with the detector and feedback load. The channel run integrates 20 nA, then takes 16 packets at 1.9 MHz, then integrates 20 nA against 1.9 MHz of packets for 40 us.
 
 ![the CTIA loop gain and phase at tt](ctia_loop.png)
 
@@ -193,26 +202,26 @@ The model (`make model`) predicts a 10 ms frame with twenty signal steps riding 
 
 | step | current_na | packets | vout_read_v | vout_top_v | vout_bottom_v | recovered_steps | error_share |
 |---|---|---|---|---|---|---|---|
-| 1 | 20.04 | 244 | 0.0842252 | 0.0842252 | 2.5e-05 | 1.00006 | 5.63568e-05 |
-| 2 | 20.08 | 244 | 0.108793 | 0.108793 | 2.5e-05 | 2.00013 | 0.000131965 |
-| 3 | 20.12 | 244 | 0.133361 | 0.133361 | 2.5e-05 | 3.00023 | 0.000226824 |
-| 4 | 20.16 | 244 | 0.157929 | 0.157929 | 2.5e-05 | 4.00034 | 0.000340934 |
-| 5 | 20.2 | 244 | 0.182498 | 0.182498 | 2.5e-05 | 5.00047 | 0.000474295 |
-| 6 | 20.24 | 244 | 0.207067 | 0.207067 | 2.5e-05 | 6.00063 | 0.000626908 |
-| 7 | 20.28 | 244 | 0.231637 | 0.231637 | 2.5e-05 | 7.0008 | 0.000798771 |
-| 8 | 20.32 | 244 | 0.256207 | 0.256207 | 2.5e-05 | 8.00099 | 0.000989886 |
-| 9 | 20.36 | 244 | 0.280778 | 0.280778 | 2.5e-05 | 9.0012 | 0.00120025 |
-| 10 | 20.4 | 244 | 0.305349 | 0.305349 | 2.5e-05 | 10.0014 | 0.00142987 |
-| 11 | 20.44 | 244 | 0.329921 | 0.329921 | 2.5e-05 | 11.0017 | 0.00167874 |
-| 12 | 20.48 | 244 | 0.354493 | 0.354493 | 2.5e-05 | 12.0019 | 0.00194686 |
-| 13 | 20.52 | 244 | 0.379066 | 0.379066 | 2.5e-05 | 13.0022 | 0.00223423 |
-| 14 | 20.56 | 244 | 0.403639 | 0.403639 | 2.5e-05 | 14.0025 | 0.00254085 |
-| 15 | 20.6 | 244 | 0.428213 | 0.428213 | 2.5e-05 | 15.0029 | 0.00286672 |
-| 16 | 20.64 | 244 | 0.452787 | 0.452787 | 2.5e-05 | 16.0032 | 0.00321184 |
-| 17 | 20.68 | 244 | 0.477361 | 0.477361 | 2.5e-05 | 17.0036 | 0.00357622 |
-| 18 | 20.72 | 244 | 0.501936 | 0.501936 | 2.5e-05 | 18.004 | 0.00395985 |
-| 19 | 20.76 | 244 | 0.526512 | 0.526512 | 2.5e-05 | 19.0044 | 0.00436272 |
-| 20 | 20.8 | 244 | 0.551088 | 0.551088 | 2.5e-05 | 20.0048 | 0.00478485 |
+| 1 | 20.04 | 244 | 0.0847497 | 0.0847497 | 0.001319 | 1.00005 | 5.47908e-05 |
+| 2 | 20.08 | 244 | 0.109131 | 0.109131 | 0.001319 | 2.00013 | 0.000128332 |
+| 3 | 20.12 | 244 | 0.133512 | 0.133512 | 0.001319 | 3.00022 | 0.000220624 |
+| 4 | 20.16 | 244 | 0.157894 | 0.157894 | 0.001319 | 4.00033 | 0.000331667 |
+| 5 | 20.2 | 244 | 0.182277 | 0.182277 | 0.001319 | 5.00046 | 0.00046146 |
+| 6 | 20.24 | 244 | 0.20666 | 0.20666 | 0.001319 | 6.00061 | 0.000610003 |
+| 7 | 20.28 | 244 | 0.231043 | 0.231043 | 0.001319 | 7.00078 | 0.000777297 |
+| 8 | 20.32 | 244 | 0.255427 | 0.255427 | 0.001319 | 8.00096 | 0.000963342 |
+| 9 | 20.36 | 244 | 0.279811 | 0.279811 | 0.001319 | 9.00117 | 0.00116814 |
+| 10 | 20.4 | 244 | 0.304196 | 0.304196 | 0.001319 | 10.0014 | 0.00139168 |
+| 11 | 20.44 | 244 | 0.328581 | 0.328581 | 0.001319 | 11.0016 | 0.00163398 |
+| 12 | 20.48 | 244 | 0.352966 | 0.352966 | 0.001319 | 12.0019 | 0.00189503 |
+| 13 | 20.52 | 244 | 0.377353 | 0.377353 | 0.001319 | 13.0022 | 0.00217482 |
+| 14 | 20.56 | 244 | 0.401739 | 0.401739 | 0.001319 | 14.0025 | 0.00247337 |
+| 15 | 20.6 | 244 | 0.426126 | 0.426126 | 0.001319 | 15.0028 | 0.00279067 |
+| 16 | 20.64 | 244 | 0.450514 | 0.450514 | 0.001319 | 16.0031 | 0.00312672 |
+| 17 | 20.68 | 244 | 0.474901 | 0.474901 | 0.001319 | 17.0035 | 0.00348152 |
+| 18 | 20.72 | 244 | 0.49929 | 0.49929 | 0.001319 | 18.0039 | 0.00385507 |
+| 19 | 20.76 | 244 | 0.523679 | 0.523679 | 0.001319 | 19.0042 | 0.00424737 |
+| 20 | 20.8 | 244 | 0.548068 | 0.548068 | 0.001319 | 20.0047 | 0.00465842 |
 
 ![the model's 10 ms frame](model_frame.png)
 
@@ -224,10 +233,10 @@ The reference design is S. Kavusi, K. Ghosh, A. El Gamal, "A Per-Pixel Pulse-FM 
 |---|---|---|---|
 | process | 0.18 um CMOS, 3.3 V devices | IHP SG13G2, 3.3 V sg13_hv devices | |
 | integrator capacitor | 100 fF | 200 fF | design value |
-| integrator output swing | 1.5 V | 1.55 V (ss) | schematic |
-| CTIA DC gain | 69 dB | 77.2 dB, least over the corners (ff) | schematic |
-| power a pixel | 19 uW | 48.5 uW from the 3.3 V supply (tt), the accumulator's 1.2 V logic not included | extracted core |
-| pixel circuit area | 900 um2 | 10954 um2 for the three drawn cells, the CTIA, bias, S/H and accumulator not drawn | extracted |
-| accuracy | 175 ppm | packet change from 1 to 5 MHz of 200 ppm at worst (ff), whole-channel residue error of +0.67 mV at worst (ff) | extracted core |
-| spatial variation of the subtracted current | 3% peak | packet mismatch before trim of 0.37% sigma over 30 samples (tt, -20 C), and every trimmed step within 3% of 50 mV | extracted core |
-| effective well capacity | 30-fold | 1619-fold at the 5 MHz pulse ceiling over a 10 ms frame (10 fC packets against 200 fF x 1.55 V) | calculated from the swing above |
+| integrator output swing | 1.5 V | 1.55 V (ss) | extracted |
+| CTIA DC gain | 69 dB | 77.2 dB, least over the corners (ff) | extracted |
+| power a pixel | 19 uW | 48.6 uW from the 3.3 V supply (tt), the accumulator's 1.2 V logic not included | extracted channel |
+| pixel circuit area | 900 um2 | 16678 um2 for the six analog cells, and 2656 um2 of standard cells for the accumulator | extracted, routed netlist (`pfm_flow`) |
+| accuracy | 175 ppm | packet change from 1 to 5 MHz of 65 ppm at worst (ff), whole-channel residue error of +2.81 mV at worst (ff) | extracted, extracted channel |
+| spatial variation of the subtracted current | 3% peak | packet mismatch before trim of 0.30% sigma over 30 samples (tt, -20 C), and every trimmed step within 3% of 50 mV | extracted channel |
+| effective well capacity | 30-fold | 1618-fold at the 5 MHz pulse ceiling over a 10 ms frame (10 fC packets against 200 fF x 1.55 V) | calculated from the swing above |
