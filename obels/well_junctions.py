@@ -6,12 +6,11 @@ so the signed-off runs simulate the S/H without them. This command bench (make w
 runs `sh_gain` and `sample_hold` at the corner on the leaf cells' netlist from signoff, once as
 it is and once with the S/H's subcircuit taken from the copy that carries the drawing's
 junctions (build/extracted/sample_hold.wells.spice), and holds the rows `sh_gain_match` and
-`sh_range` of signoff/obels.toml on the second. It prints each figure both ways and exits 1
-when a figure is missing or a row is missed with the junctions.
+`sh_range` of signoff/obels.toml (their limits and temperatures) on the second. It prints each
+figure both ways and exits 1 when a run leaves no figure or a row is missed with the junctions.
 """
 
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -19,12 +18,13 @@ from obels.sim import ROOT, Session, SimError
 
 WELLS_NETLIST = ROOT / "build/extracted/sample_hold.wells.spice"
 CONFIG = ROOT / "signoff/obels.toml"
-# row: (bench deck, figure, temperatures; None runs at the corner's own)
+READS = "well_reads.txt"
+# row: (bench deck, figure, the deck's line after which the figure is printed to READS)
 ROWS = {
-    "sh_gain_match": ("benches/sh_gain.sp", "gain_match_pct", (None,)),
-    "sh_range": ("benches/sample_hold.sp", "range_gain_error_pct", (-20, 27, 85)),
+    "sh_gain_match": ("benches/sh_gain.sp", "gain_match_pct", 'echo "gain_match_pct = $&gain_match_pct"'),
+    "sh_range": ("benches/sample_hold.sp", "range_gain_error_pct",
+                 "print range_low_v range_high_v range_gain_error_pct"),
 }
-_FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def subcircuit(text, name):
@@ -40,27 +40,11 @@ def swap_in(netlist, replacement, name="sample_hold"):
     return netlist.replace(subcircuit(netlist, name), subcircuit(replacement, name))
 
 
-def figures(log_text):
-    """{name: value} of the log's `name = number` lines."""
-    out = {}
-    for line in log_text.splitlines():
-        match = _FIGURE.match(line.strip())
-        if match:
-            out[match.group(1)] = float(match.group(2))
-    return out
-
-
-def run(session, label, deck, temp):
-    """One bench run in the session's folder; its figures."""
+def run(session, label, deck, figure, after, temp):
+    """One bench run in the session's folder; the row's figure."""
     name = f"{label}_{deck.split('/')[-1][:-3]}" + ("" if temp is None else f"_{temp}")
-    (session.folder / f"{name}.sp").write_text(session.deck(deck, temp=temp))
-    log = session.folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=session.folder,
-                                stdout=handle, stderr=subprocess.STDOUT, check=False).returncode
-    if status != 0:
-        raise SimError(f"{name}: ngspice exited {status}, see {log}")
-    return figures(log.read_text())
+    text = session.deck(deck, replace={after: f"{after}\nprint {figure} > {READS}"}, temp=temp)
+    return session.run(name, text, READS, (figure,))[figure]
 
 
 def main():
@@ -73,15 +57,12 @@ def main():
         raise SimError(f"{WELLS_NETLIST} carries no well junction")
     wells = Session(netlist=str(with_wells))
     missed = 0
-    for row, (deck, figure, temps) in ROWS.items():
+    for row, (deck, figure, after_line) in ROWS.items():
         limit = limits[row]["max"]
-        for temp in temps:
-            before = run(plain, "plain", deck, temp).get(figure)
-            after = run(wells, "wells", deck, temp).get(figure)
+        for temp in limits[row].get("at", {}).get("temp", [None]):
+            before = run(plain, "plain", deck, figure, after_line, temp)
+            after = run(wells, "wells", deck, figure, after_line, temp)
             at = "" if temp is None else f"_{temp}c".replace("-", "m")
-            if before is None or after is None:
-                print(f"{row}{at}: {figure} missing from a run", file=sys.stderr)
-                return 1
             print(f"{row}{at}_without = {before:.6g}")
             print(f"{row}{at}_with_wells = {after:.6g}")
             missed += after > limit
