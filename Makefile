@@ -4,24 +4,31 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/obels.toml
+COLUMN := signoff/column.toml
 DRAWN := subtractor trim_dac level_shifter ctia_bias ctia sample_hold
-CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/$(cell).toml)
+CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/$(cell).toml) $(COLUMN)
 CORNER ?= tt
 VVP := build/rtl/pfm_accumulator.vvp
+COLUMN_VVP := build/rtl/column_logic.vvp
+COLUMN_RTL := rtl/pfm_accumulator.sv rtl/pixel_logic.sv rtl/column_logic.sv
 TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 MODEL := build/model
 
-.PHONY: all rtl gds extracted layout typical trim model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
+.PHONY: all rtl gds extracted layout typical trim trim-column column-crosstalk model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
 
 all: rtl
 
-# compile the accumulator for ngspice's d_cosim
-rtl: $(VVP)
+# compile the accumulator and the column's logic for ngspice's d_cosim
+rtl: $(VVP) $(COLUMN_VVP)
 
 $(VVP): rtl/pfm_accumulator.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+$(COLUMN_VVP): $(COLUMN_RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 # matplotlib draws the PNGs of the model, the trim sweep and the plots; installed where missing
 pydeps:
@@ -60,6 +67,27 @@ trim: rtl extracted
 	@cp $(TRIM)/spec/step_trimmed/*/trim_result.txt build/trim/$(CORNER).txt
 	@echo "build/trim/$(CORNER).txt:"
 	@cat build/trim/$(CORNER).txt
+
+# column trim at 27 C on the column of packet sources, then every whole pixel's step through
+# the read line at the found code: writes the code, the mean and each pixel's step to
+# build/trim/column-CORNER.txt (the whole column's read takes about an hour on one core)
+TRIM_COLUMN := build/signoff/trim-column-$(CORNER)
+trim-column: rtl extracted
+	OBELS_SETTLE_CHECK=1 OBELS_FULL_COLUMN=1 $(SIGNOFF) sim $(COLUMN) column_trim --corner $(CORNER) -j 1 --out $(TRIM_COLUMN)
+	@mkdir -p build/trim
+	@cp $(TRIM_COLUMN)/spec/column_trim/*/trim_result.txt build/trim/column-$(CORNER).txt
+	@echo "build/trim/column-$(CORNER).txt:"
+	@cat build/trim/column-$(CORNER).txt
+
+# a pixel's residue with its fifteen neighbours' packet paths at 5 MHz, at tt, ss and ff
+# (about 25 CPU-minutes a corner, outside CI)
+CROSSTALK := build/column_crosstalk
+column-crosstalk: rtl extracted
+	@mkdir -p $(CROSSTALK)
+	printf 'include = "$(COLUMN)"\n\n[[bench]]\nname = "neighbours_residue"\ndeck = "benches/one_pixel_residue.sp"\npost = "$(PYTHON) -m obels.residue"\n' > $(CROSSTALK)/crosstalk.toml
+	$(SIGNOFF) sim $(CROSSTALK)/crosstalk.toml neighbours_residue --corner tt,ss,ff -j 3 --out $(CROSSTALK)/run
+	@grep -hE '^(residue_error_mv|sh_error_mv|packets|neighbour_pulses|gap_to_read_ns) ' \
+		$(CROSSTALK)/run/spec/neighbours_residue/*/run.log $(CROSSTALK)/run/spec/neighbours_residue/*/post.log
 
 # the model against the transistors at tt, ss and ff, then its 10 ms frame from the tt parameters
 model: rtl extracted pydeps

@@ -1,9 +1,4 @@
-"""PFM accumulator benches in Icarus Verilog, their failed checks summed.
-
-Each bench is compiled with the accumulator and run in $SIGNOFF_DIR (the current folder when
-unset). Every bench must end with one line "failures = N"; a bench that does not, or a
-simulator that fails, fails the run.
-"""
+"""PFM accumulator and column logic benches in Icarus Verilog."""
 
 import os
 import re
@@ -13,9 +8,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "pfm_accumulator.sv"
+COLUMN = [RTL, ROOT / "rtl" / "pixel_logic.sv", ROOT / "rtl" / "column_logic.sv"]
+TB = ROOT / "rtl" / "tb"
 BENCHES = {
-    "pfm_accumulator_tb": ROOT / "rtl" / "tb" / "pfm_accumulator_tb.sv",
-    "pfm_reset_tb": ROOT / "rtl" / "tb" / "pfm_reset_tb.sv",
+    "pfm_accumulator_tb": [RTL, TB / "pfm_accumulator_tb.sv"],
+    "pfm_reset_tb": [RTL, TB / "pfm_reset_tb.sv"],
+}
+COLUMN_BENCHES = {
+    "column_logic_tb": COLUMN + [TB / "column_logic_tb.sv"],
+    "column_reset_tb": COLUMN + [TB / "column_reset_tb.sv"],
 }
 TIMEOUT_S = 600
 _FAILURES = re.compile(r"failures = (\d+)")
@@ -52,19 +53,28 @@ def _call(args, folder):
     return done.stdout
 
 
-def run(name, bench, folder):
+def compile_args(name, sources):
+    """The iverilog command of one bench."""
+    return ["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", name, *map(str, sources)]
+
+
+def run(name, sources, folder):
     """Compile and run one bench; its output."""
-    vvp = f"{name}.vvp"
-    _call(["iverilog", "-g2012", "-o", vvp, "-s", name, str(RTL), str(bench)], folder)
-    return _call(["vvp", "-n", vvp], folder)
+    _call(compile_args(name, sources), folder)
+    return _call(["vvp", "-n", f"{name}.vvp"], folder)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--column"]):
+        print("usage: python3 -m obels.pfm_bench [--column]", file=sys.stderr)
+        return 2
+    benches = COLUMN_BENCHES if argv else BENCHES
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
     total = 0
     try:
-        for name, bench in BENCHES.items():
-            output = run(name, bench, folder)
+        for name, sources in benches.items():
+            output = run(name, sources, folder)
             sys.stdout.write(output)
             total += total_failures(output)
     except BenchError as error:

@@ -1,6 +1,6 @@
 import pytest
 
-from obels.pfm_bench import BenchError, total_failures
+from obels.pfm_bench import BENCHES, COLUMN_BENCHES, RTL, BenchError, compile_args, main, total_failures
 
 
 def test_counts_of_both_benches_add_up():
@@ -22,3 +22,28 @@ def test_output_without_a_count_fails():
 def test_garbled_count_fails(line):
     with pytest.raises(BenchError, match="garbled"):
         total_failures(f"failures = 0\n{line}\n")
+
+
+def test_each_bench_has_its_own_sources():
+    rtl = RTL.parent
+    column = [RTL, rtl / "pixel_logic.sv", rtl / "column_logic.sv"]
+    assert BENCHES == {
+        "pfm_accumulator_tb": [RTL, rtl / "tb" / "pfm_accumulator_tb.sv"],
+        "pfm_reset_tb": [RTL, rtl / "tb" / "pfm_reset_tb.sv"],
+    }
+    assert COLUMN_BENCHES == {
+        "column_logic_tb": column + [rtl / "tb" / "column_logic_tb.sv"],
+        "column_reset_tb": column + [rtl / "tb" / "column_reset_tb.sv"],
+    }
+    for sources in [*BENCHES.values(), *COLUMN_BENCHES.values()]:
+        assert all(source.is_file() for source in sources)
+
+
+def test_bench_compiles_with_its_top_and_sources():
+    args = compile_args("column_reset_tb", COLUMN_BENCHES["column_reset_tb"])
+    assert args[:6] == ["iverilog", "-g2012", "-o", "column_reset_tb.vvp", "-s", "column_reset_tb"]
+    assert args[6:] == [str(source) for source in COLUMN_BENCHES["column_reset_tb"]]
+
+
+def test_unknown_argument_fails():
+    assert main(["--columns"]) == 2

@@ -120,7 +120,9 @@ with `signoff extract` and merges its parallel fingers into the schematic's devi
 the six cells' own sign-offs: DRC, LVS, extraction and one row each. `make well-junctions` runs
 the S/H's rows at tt, ss and ff with its wells' junctions added (outside CI, a few CPU-minutes).
 `make trim CORNER=ss` runs the production trim at 27 C and writes the code and the step to
-`build/trim/ss.txt`. `make corners` runs `signoff run` on the channel alone. `make test` runs
+`build/trim/ss.txt`. `make trim-column CORNER=ss` runs the column's trim and its whole-column
+read, and `make column-crosstalk` the residue with the neighbours firing (both outside CI).
+`make corners` runs `signoff run` on the channel alone. `make test` runs
 the unit tests and then `signoff run` on every configuration in `signoff/`, even after one has
 failed. CI runs `.ci/run`, which installs pytest and NumPy and runs `make test`. `make
 noise-check` runs the seeded transient check of the packets' noise term at tt (about 70
@@ -187,6 +189,84 @@ removes. `make model` and the plots of `make trim-sweep` and `make plots` need m
 which their `pydeps` step installs with pip where it is missing; `make datasheet` writes
 `docs/datasheet.md` from the last `signoff run` of every configuration and the model's frame.
 
+## Column
+
+The column holds sixteen pixels and one periphery, at the pixel 0 end (`analog/obels_column.sp`).
+The pixel keeps the channel's CTIA, level shifter and packet source; its S/H drives a row-select
+pass gate onto the column's read line, and its logic slice runs its own accumulator. The
+periphery holds the shared trim: IREF's input, `trim_dac` and M1's reference diode on VGS1, with
+`ctia_bias` and the read line's sink.
+
+```
+            periphery                                  pixel k (k = 0 .. 15)
+  TRIM[4:0] IREF                            +-----------------------------------------------+
+     |       |                              | pixel_logic: accumulator, code word, row token |
+  +--v-------v--+ VGS1 (every M1 gate)      +-----+--------------------------------+--------+
+  | trim_dac    |---------------------------+     | PULSE                           | ROW
+  | reference   | VDDM (M1 sources only)    |  +--v-----------+              +------v------+
+  |   diode     |---------------------------+--| packet_path  | IN +------+  | row driver  |
+  +-------------+                           |  | M1 M2 M3 C_D |--->| ctia |  +--+-------+--+
+  +-------------+ NBIAS NCAS PCAS PBIAS     |  +--------------+    |  Cf  |     | SEL   | SELB
+  | ctia_bias   |---------------------------+--------------------->|      |  +--v-------v--+
+  +-------------+ VREF (and VB)             |                      +--+---+  | S/H, follower|
+  +-------------+                           |                   VOUT  +----->|  pass gate   |
+  | read sink   |<------------- READ -------+------------------------------- +--------------+
+  +-------------+                           +-----------------------------------------------+
+```
+
+### Column results
+
+Rows of `signoff/column.toml` (the project's own), from `signoff run signoff/column.toml -j 5`
+on this checkout before the clean-clone run; all figures are on the schematic of the column's
+own cells with the six drawn cells extracted. The trim and spread rows run on the column of
+packet sources with one pixel whole beside it, `column_read` on the whole column.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| packet step of every pixel after the shared 27 C trim, -20 / 27 / 85 C, lowest and highest | 50 mV +-3% | code 16: 49.68 to 49.75 mV | code 23: 49.65 to 49.73 mV | code 9: 49.64 to 49.72 mV | `column_trim` |
+| pixel-to-pixel packet sigma after each sample's own trim (3 samples of 16 pixels, 27 C) | 0.5% | 0.14 to 0.22% | | | `column_spread` |
+| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.005% | 0.021% | 0.0003% | `source_crosstalk` |
+| read gain through the row select against the single channel's S/H | 0.3% | 0.25% | 0.25% | 0.24% | `column_read` |
+| read line's change over a 0.5 us row's last 100 ns | 0.05 mV | 0.028 mV | 0.033 mV | 0.032 mV | `column_read` |
+| residue error of a column pixel (20 nA, code 12452) | +-5 mV | +1.08 mV | +0.54 mV | +2.04 mV | `lone_pixel_residue` |
+| residue on the read line less the residue on VOUT | +-2 mV | -0.86 mV | -1.15 mV | -0.79 mV | `lone_pixel_residue` |
+| VGS1 time constant with sixteen gates, after an MSB change of TRIM | 8.57 us | 6.46 us | 5.84 us | 7.26 us | `column_vgs1_settle` |
+| power a pixel, the periphery shared over 16 | 80 uW | 33.3 uW | | | `lone_pixel_residue` |
+| column logic's bench and reset test: failures | 0 | 0 | | | `column_logic` |
+
+A column pixel draws 33.3 uW at tt with a sixteenth of the periphery's power, against 48.6 uW
+for the single channel, and the column 533 uW. The residue with the fifteen neighbours' packet
+paths firing at 5 MHz, `make column-crosstalk` (outside CI, about 23 CPU-minutes a corner), is
++1.06, +0.52 and +2.07 mV at tt, ss and ff, within 0.03 mV of the lone pixel's. `make
+trim-column CORNER=c` runs the trim and then reads every whole pixel's step through its S/H and
+the read line at the found code (about an hour on one core), and writes the code, the mean and
+each pixel's step to `build/trim/column-c.txt`.
+
+### Column operation
+
+Load the codes after CLR_N: hold SHIFT high for 16 rising clock edges with each pixel's code on
+CODE[15:0], pixel 15's first, then raise LOAD for one edge; every pixel takes its new code on
+that edge, and the accumulators run on it from the next. Shifting never disturbs the running
+codes, so the next frame's codes can be shifted in during a frame. RST_N restarts every
+accumulator, as in the single channel, and keeps the codes; CLR_N clears the codes, the chain
+and the row token. To read the rows, raise ROW_IN with ROW_STEP for one edge, which selects
+pixel 0, and step ROW_STEP once a row; the column's benches use rows of 0.5 us. Read a row in
+its last 100 ns, and keep RST and SAMPLE still while rows are read out, since sixteen outputs
+or S/Hs switching at once move the shared bias lines. After a change of TRIM, wait at least
+60 us before a packet is read: VGS1 carries sixteen M1 gates and settles with a time constant
+of up to 7.3 us. VDDM is the quiet rail of the reference and the M1s: connect it to the analog
+supply at the pad, apart from VDDA, since no CTIA or shifter current may flow in it.
+
+| port | level | function |
+|---|---|---|
+| VDDA, VDDM | 3.0 to 3.6 V | analog supply; quiet source rail of the reference and the M1s |
+| VDDL, VSS | 1.08 to 1.32 V, 0 V | logic supply, ground |
+| VREF, IREF | 1.0 V, 1.0 uA in | as in the single channel |
+| CLK, RST_N, CLR_N, SHIFT, LOAD, CODE15 to CODE0, ROW_STEP, ROW_IN | VDDL | clock, accumulator restart, clear, code chain, row token |
+| TRIM4 to TRIM0, RST, SAMPLE, SAMPLEB | VDDA | shared trim, integrator reset, S/H control |
+| IN0 to IN15, VOUT0 to VOUT15 | | each pixel's detector input and integrator output |
+| READ | about 0.75 to 2.0 V | the column's read line |
+
 ## Ports
 
 | port | level | function |
@@ -208,11 +288,13 @@ which their `pydeps` step installs with pip where it is missing; `make datasheet
 
 ## Files
 
-`analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the top), `rtl/` the
-accumulator and its benches (`rtl/tb/`), `flow/` its OpenROAD flow script and configuration,
+`analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the channel's top,
+`obels_column.sp` the column's, with `pixel.sp` and the column's line estimates in
+`column_lines.sp`), `rtl/` the accumulator, the column's logic and their benches (`rtl/tb/`),
+`flow/` the accumulator's OpenROAD flow script and configuration,
 `benches/` the ngspice decks, `layout/` the drawing script (with one module for each of the CTIA,
 its bias and the S/H) and the finger merge,
 `obels/` the Python measurement scripts and the trim search, `tests/` their unit tests and the
-planted faults, `signoff/` the configurations (the channel, one for each drawn cell, and their
-shared corners) and the pending list, and `docs/` the design review, the design notes and a
+planted faults, `signoff/` the configurations (the channel, the column, one for each drawn
+cell, and their shared corners) and the pending list, and `docs/` the design review, the design notes and a
 picture of each drawn cell (written by `layout/draw_core.py build/gds docs`).

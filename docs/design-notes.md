@@ -555,6 +555,125 @@ swing at least 1.34 V (ff, 85 C, 3.0 V, bcs), the room below VREF at least 0.316
 start-up ratio 1.000: the same margins as before except the swing, which falls by 0.14 to
 0.21 V with the mirror's larger Vdsat.
 
+## Column
+
+The column (`analog/obels_column.sp`) holds sixteen pixels (`analog/pixel.sp`) and one
+periphery at the pixel 0 end. The single channel's subtractor stays one drawn cell, so the
+column has its packet source split in two cells of its own: `packet_source` (M1's eight
+0.75/20 um units, M2, M3 and C_D) in each pixel's `packet_path` with its level shifter, and
+`source_reference` (the diode, ten of M1's units a level) in the periphery with `trim_dac`,
+`ctia_bias` and `read_sink`. The pixel's S/H is `sample_hold_select`: the single channel's S/H
+without its 2 uA load, with a 0.5 uA trickle on the NMOS follower's source and a 10 um pass gate
+onto the read line, driven at 3.3 V by a second `level_shifter` from the logic's 1.2 V row select.
+The read line's 2 uA sink is shared in the periphery, so only the selected pixel's follower
+carries the read current. The lines along the column are `analog/column_lines.sp`: one
+resistor a 75 um pitch on VDDA and VSS (4 um of Metal4, 1.93 Ohm) and on VDDM, VREF and the read
+line (2 um of Metal3, 3.86 Ohm), from the kit's 0.103 Ohm/sq, and 7.5 fF a pitch of wire on VGS1,
+NBIAS and the read line. These are estimates for a drawing that does not exist yet.
+
+VDDM carries only the reference's 1 uA and the sixteen M1s' 0.1 uA. Its drop at the far pixel is
+3.86 Ohm x 0.1 uA x 136 = 52 uV, 0.009% of a packet at M1's gm/I of 1.7/V; the pixel-to-pixel
+spread at the corners without mismatch (`column_trim`, the column of packet sources) is 0.001 to
+0.025%. The reference is placed at the column's end, in the periphery. With a linear threshold
+gradient of g mV a pitch, pixel k's M1 sits k + 1 pitches from the reference, so every packet
+moves by 0.17% x g x (k + 1). The shared trim removes the column's mean, so the reference's
+place moves only the trim code; what is left is the M1s' own spread along the column, sigma =
+4.6 g x 0.17% = 0.77% x g, whatever the reference's place. A gradient of 0.1 mV a pitch (1.3 mV
+a mm) adds 0.08% in sigma and 0.13% at the two end pixels, beside the 0.14 to 0.22% of mismatch
+that `column_spread` reads. Placing the reference in the middle or spreading it along the
+column would cut only the mean offset (0.1 mV x 8.5 pitches here), which the trim takes out.
+
+The column's logic is `rtl/pixel_logic.sv`, one slice a pixel (its accumulator, a 16-bit shift
+register and code register, and a row token), and `rtl/column_logic.sv`, sixteen slices
+chained. Codes are loaded through a word-wide chain: 16 clocks with SHIFT high (the first word
+goes to pixel 15) and one with LOAD, which changes every pixel's code on the same edge. RST_N
+restarts the accumulators only, as in the single channel; CLR_N clears the codes, the chain and
+the token. The row token is shifted in at pixel 0 and stepped. `python3 -m obels.pfm_bench
+--column` runs `rtl/tb/column_logic_tb.sv`, which checks every pixel's pulse on every clock
+against a model of its own through code loads, resets and clears in mid-run, and
+`rtl/tb/column_reset_tb.sv`, which fails on any unknown output after a reset from unknown state.
+
+### Column benches
+
+A corner without mismatch leaves the pixels different only along the lines, so the rows run on
+three netlists: the column of packet sources (`benches/source_column_fixture.sp`: sixteen
+packet paths with the DAC and reference, each IN held at 1.0 V, pulses from bench sources), a
+pixel alone at the column's far end (`benches/column_lone_pixel.sp`, with the periphery, the
+lines and the logic), and the whole column (`analog/obels_column.sp`). `obels/column_trim.py`
+reads the scale of a pixel, its dark step through its S/H and the read line over the same
+pixel's charge in the column of packet sources, at code 16 and 27 C, and then runs the
+single channel's search on the column mean of the sixteen charges times that scale. At the
+found code it reads the charges and the scale again at -20, 27 and 85 C. Each TRIM change waits
+600 clocks (60 us) with no pulses, at least seven of VGS1's time constants with sixteen gates
+on it (5.8 to 7.3 us, `column_vgs1_settle`). The whole column is read only by `make trim-column`,
+outside CI.
+
+CPU-seconds of each column bench (`signoff run signoff/column.toml -j 5`, one thread a run, on
+the machine shared with other simulations):
+
+| bench | runs | CPU-s | what |
+|---|---|---|---|
+| column_trim | 3 | 953 | search (about 7 reads of the packet sources, 25 to 37 s each) and 4 lone-pixel reads (48 s each) |
+| column_read | 3 | 1,047 | the whole column, two samples read out row by row, 21 us |
+| column_spread | 3 samples | 398 | one sample's search at 27 C and its spread |
+| source_crosstalk | 3 | 466 | sixteen packet paths at reltol 3e-5 (about 195 s with the later 5 ns step) |
+| lone_pixel_residue | 3 | 592 | the channel's residue run on a lone column pixel |
+| column_vgs1_settle | 3 | 38 | |
+| column_logic | 1 | 10 | |
+| fault shifter_on_source_rail | 3 | 585 | `source_crosstalk` again |
+
+The first 16-pixel deck timed, the whole column read out three times with 0.5 us rows (37 us),
+took 690 CPU-seconds at tt. Its time goes to the row changes: each change of row takes about 200
+time points within 10 ns of the edge, each costing the whole column's sixteen CTIAs, while a
+free-running clock with nothing else switching costs about 21 points an edge. The dark step of
+all sixteen whole pixels through the read line (`benches/column_step.sp`) needs a readout after
+each of its ten samples; it runs only in `make trim-column` (see below for its time). The
+residue with the fifteen neighbours' packet paths firing at 5 MHz (`make column-crosstalk`,
+`benches/one_pixel_residue.sp`) took 1,351 to 1,384 CPU-seconds a corner and runs outside CI.
+
+KLU (`.option klu`) in place of Sparse 1.3 took a read of the column of packet sources from 51
+to 15 CPU-seconds for the same charges to 0.01% (tt, plain ngspice on one run folder), and the
+channel's `step` deck from 62 s (`signoff sim`) to 41 s (plain ngspice on the same run folder),
+with 49.712 mV either way; the channel deck at tt took 141 s with KLU, against 169 s recorded
+before, with the same residue error (+2.09 mV). The
+channel's configuration now sets it for every deck; `benches/noise.sp` keeps Sparse, which
+ngspice's `.noise` needs, and the lone-pixel decks do too (see below).
+
+### Column failures (cause and fix)
+
+- **Reads that drifted through a readout.** With the read line's sink on NBIAS, sixteen S/Hs
+  releasing their bias at once pulled NBIAS down 3.4 mV, and it recovered over several us; the
+  selected follower's current followed it, so the reads of one readout at VREF drifted by
+  3.3 mV from row 0 to row 15 (`column_read` at tt, three readouts). The sink now has a mirror
+  of its own from PBIAS, which no S/H loads; a row's last 100 ns then moved 0.004 mV with 1 us
+  rows, against 0.19 mV before.
+- **Read gain 0.49% off the channel's.** With a 4 uA sink and a 5 um pass gate, and RST closed
+  right after the first sample, the read gain was 0.9871 to 0.9904 against the channel S/H's
+  0.9920 (tt). A 2 uA sink (the channel follower's current), a 10 um pass gate and a 0.5 uA
+  trickle gave 0.9881 to 0.9900, still 0.37% off, with reads that still drifted by 1.7 and
+  2.4 mV over the two readouts. Closing RST sent sixteen outputs back to VREF at once during
+  the first readout and moved the bias lines. With RST open through both samples and both
+  readouts, the gains are 0.9959 to 0.9963 and 0.24 to 0.25% off the channel's at tt, ss and ff,
+  against 0.3%. The README says to keep the column's resets off the read line's rows.
+- **Crosstalk that was the simulator's.** At reltol 1e-4 the quiet pixel's packet moved 0.044
+  to 0.049% with its neighbours firing, and the sign flipped with each rail set to zero; at
+  reltol 3e-5 it is 0.002 to 0.022%. `source_crosstalk` runs at 3e-5 with a 5 ns maximum
+  step, since the planted fault's run stopped at ff on a step too small with 20 ns.
+- **A pulse and a sixth counted.** The far pixel's PULSE, integrated against the bench's
+  ground, counted its own ground's rail drop (0.5 mV over 40 us, 76.156 pulse-clocks). The
+  benches now count PULSE against its own pixel's VSS.
+- **Lost operating points at -20 C.** The lone-pixel decks failed their operating point with
+  KLU at tt and ff, -20 C. A start for VGS1 0.1 to 0.4 V lower found it at tt and not at ff, and
+  a larger gmin, more iterations and rshunt did not help at ff; with a 1 mOhm resistor in place
+  of the reference's 0 V sense, without the rails' resistance, or with Sparse 1.3 it converged.
+  Those decks use Sparse (45 to 90 CPU-seconds for the lone pixel's step over the nine corner and
+  temperature points, five at a time, against 48 s with KLU at tt, 27 C).
+- **Planted faults that the column did not show.** M1's sources on the pixel's VDDA moved the
+  quiet pixel by only 0.031% when its neighbours fired (their shifters' current on VDDA), under
+  the 0.05% of `column_crosstalk`, and the reference diode drawn as one of M1's units collapsed
+  VGS1 to 0.05 V and made it settle faster, not slower. The planted fault is the shifters fed
+  from VDDM instead: 0.064 to 0.083% at tt, ss and ff.
+
 ## CI time
 
 `signoff run signoff/obels.toml` with the core drawn took 29.3 minutes on 8 cores and 9,985
