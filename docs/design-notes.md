@@ -637,7 +637,10 @@ channel's `step` deck from 62 s (`signoff sim`) to 41 s (plain ngspice on the sa
 with 49.712 mV either way; the channel deck at tt took 141 s with KLU, against 169 s recorded
 before, with the same residue error (+2.09 mV). The
 channel's configuration now sets it for every deck; `benches/noise.sp` keeps Sparse, which
-ngspice's `.noise` needs, and the lone-pixel decks do too (see below).
+ngspice's `.noise` needs, and the lone-pixel decks do too (see below). So does
+`benches/ctia_loop.sp`: with KLU its operating point at ss fell back to a transient one (a
+signoff note) and the DC gain read 36.8 dB in the clean-clone run of 2d92c9c; with Sparse it
+reads 78.5, 81.4 and 77.2 dB at tt, ss and ff as before.
 
 ### Column failures (cause and fix)
 
