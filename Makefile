@@ -159,8 +159,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, even after one has failed
+# The column's run shares the machine with the others, whose long searches leave cores idle;
+# its log is printed when it ends.
 test: rtl extracted unit
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; mkdir -p build; \
+	$(SIGNOFF) run $(COLUMN) > build/column-signoff.log 2>&1 & column=$$!; \
+	for config in $(filter-out $(COLUMN),$(CONFIGS)); do $(SIGNOFF) run $$config || status=1; done; \
+	wait $$column || status=1; cat build/column-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

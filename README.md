@@ -123,7 +123,8 @@ the S/H's rows at tt, ss and ff with its wells' junctions added (outside CI, a f
 `build/trim/ss.txt`. `make trim-column CORNER=ss` runs the column's trim and its whole-column
 read, and `make column-crosstalk` the residue with the neighbours firing (both outside CI).
 `make corners` runs `signoff run` on the channel alone. `make test` runs
-the unit tests and then `signoff run` on every configuration in `signoff/`, even after one has
+the unit tests and then `signoff run` on every configuration in `signoff/` (the column's beside the
+others, its log printed when it ends), even after one has
 failed. CI runs `.ci/run`, which installs pytest and NumPy and runs `make test`. `make
 noise-check` runs the seeded transient check of the packets' noise term at tt (about 70
 CPU-minutes, outside CI) and writes its figures to `build/noise_check/tt.txt`.
