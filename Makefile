@@ -159,11 +159,11 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, even after one has failed
-# The column's run shares the machine with the others, whose long searches leave cores idle;
-# its log is printed when it ends.
+# The column's run fills the cores that the channel's long searches leave idle, at a lower
+# priority, so that it does not slow those searches; its log is printed when it ends.
 test: rtl extracted unit
 	@status=0; mkdir -p build; \
-	$(SIGNOFF) run $(COLUMN) > build/column-signoff.log 2>&1 & column=$$!; \
+	nice -n 15 $(SIGNOFF) run $(COLUMN) > build/column-signoff.log 2>&1 & column=$$!; \
 	for config in $(filter-out $(COLUMN),$(CONFIGS)); do $(SIGNOFF) run $$config || status=1; done; \
 	wait $$column || status=1; cat build/column-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

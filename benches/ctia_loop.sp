@@ -1,6 +1,5 @@
 * CTIA loop gain, phase margin and DC gain
-* Sparse 1.3: with KLU the operating point at ss fell back to a transient one and read 37 dB.
-.option reltol=1e-4 method=gear sparse
+.option reltol=1e-4 method=gear
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

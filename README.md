@@ -123,9 +123,8 @@ the S/H's rows at tt, ss and ff with its wells' junctions added (outside CI, a f
 `build/trim/ss.txt`. `make trim-column CORNER=ss` runs the column's trim and its whole-column
 read, and `make column-crosstalk` the residue with the neighbours firing (both outside CI).
 `make corners` runs `signoff run` on the channel alone. `make test` runs
-the unit tests and then `signoff run` on every configuration in `signoff/` (the column's beside the
-others, its log printed when it ends), even after one has
-failed. CI runs `.ci/run`, which installs pytest and NumPy and runs `make test`. `make
+the unit tests and then `signoff run` on every configuration in `signoff/`, the column's beside
+the others with its log printed when it ends, even after one has failed. CI runs `.ci/run`, which installs pytest and NumPy and runs `make test`. `make
 noise-check` runs the seeded transient check of the packets' noise term at tt (about 70
 CPU-minutes, outside CI) and writes its figures to `build/noise_check/tt.txt`.
 
@@ -240,8 +239,12 @@ for the single channel, and the column 533 uW. The residue with the fifteen neig
 paths firing at 5 MHz, `make column-crosstalk` (outside CI, about 23 CPU-minutes a corner), is
 +1.06, +0.52 and +2.07 mV at tt, ss and ff, within 0.03 mV of the lone pixel's. `make
 trim-column CORNER=c` runs the trim and then reads every whole pixel's step through its S/H and
-the read line at the found code (about an hour on one core), and writes the code, the mean and
-each pixel's step to `build/trim/column-c.txt`.
+the read line at the found code, and writes the code, the mean and each pixel's step to
+`build/trim/column-c.txt`. At ss (43 minutes on one core, 36 of them the whole column's read)
+it kept code 23, the two reads after an MSB change at ss, -20 C agreed within 0.0005 LSB, and
+the sixteen whole pixels read 49.43 to 49.48 mV at 27 C through the read line, 0.5% below the
+49.69 mV of the column of packet sources scaled by the lone pixel; the design notes give what
+was and was not traced.
 
 ### Column operation
 

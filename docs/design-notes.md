@@ -633,14 +633,27 @@ residue with the fifteen neighbours' packet paths firing at 5 MHz (`make column-
 
 KLU (`.option klu`) in place of Sparse 1.3 took a read of the column of packet sources from 51
 to 15 CPU-seconds for the same charges to 0.01% (tt, plain ngspice on one run folder), and the
-channel's `step` deck from 62 s (`signoff sim`) to 41 s (plain ngspice on the same run folder),
-with 49.712 mV either way; the channel deck at tt took 141 s with KLU, against 169 s recorded
-before, with the same residue error (+2.09 mV). The
-channel's configuration now sets it for every deck; `benches/noise.sp` keeps Sparse, which
-ngspice's `.noise` needs, and the lone-pixel decks do too (see below). So does
-`benches/ctia_loop.sp`: with KLU its operating point at ss fell back to a transient one (a
-signoff note) and the DC gain read 36.8 dB in the clean-clone run of 2d92c9c; with Sparse it
-reads 78.5, 81.4 and 77.2 dB at tt, ss and ff as before.
+channel's `step` deck from 80 to 41 s with 49.712 mV either way, but it is no general cure:
+the channel deck took 144 s against 141 s, `sample_hold` 7.3 s against 5.2 s, and
+`ctia_startup`, whose 1 ms supply ramp runs many steps on a small matrix, 238 s against 4.6 s
+(tt and ss, the clean-clone run folders of a942983 rerun in plain ngspice, seven at a time).
+With KLU set for every deck of the channel's configuration in that run, `ctia_startup` took
+787 CPU-seconds over its three corners, and `ctia_loop`'s operating point at ss fell back to a
+transient one (a signoff note), so its DC gain read 36.8 dB (the clean-clone run of 2d92c9c).
+KLU is therefore set only in `benches/step.sp` (which the mismatch rows, the trim, the rate
+bench and the model read) and for the column's configuration, whose lone-pixel decks set
+Sparse again (see below).
+
+`make trim-column CORNER=ss` on the tree of commit 2d92c9c (2,592 s on one core, the machine shared with a
+CI run) kept code 23 at 27 C, read the two reads of code 23 after TRIM moved from code 0 at ss,
+-20 C within 0.0005 LSB (an LSB is 0.64 mV), and read the sixteen whole pixels through the read
+line at 49.43 to 49.48 mV at 27 C, against 49.69 mV for the column's mean from the packet
+sources and the lone pixel (the rows' figures, 49.65 to 49.73 mV over the three temperatures).
+The whole column's read took 2,190 CPU-seconds. Its read gain comes from a VREF step with RST
+closed, as the trim reads the single channel's, while its step reads are taken with RST open;
+`column_read` showed that reads with RST closed differ from reads with RST open by 0.3 to 0.4%
+of the gain, which is of the size of the 0.5%, but the difference was not traced further. Both
+figures are within 50 mV +-3%.
 
 ### Column failures (cause and fix)
 
