@@ -36,7 +36,8 @@ All six analog cells are drawn (`layout/draw_core.py` and one module a cell unde
 the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold, and
 every channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
 wiring capacitance. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit e63f09b; the last column
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit e63f09b, and the same
+figures again on a clean clone of a6c8a3a; the last column
 names the bench that `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt
 (3.3 V, 27 C), ss (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic,
 85 C, best-case passives). signoff labels every row of this configuration "on the schematic",
@@ -216,16 +217,16 @@ periphery holds the shared trim: IREF's input, `trim_dac` and M1's reference dio
 
 ### Column results
 
-Rows of `signoff/column.toml` (the project's own), from `signoff run signoff/column.toml -j 5`
-on this checkout before the clean-clone run; all figures are on the schematic of the column's
-own cells with the six drawn cells extracted. The trim and spread rows run on the column of
-packet sources with one pixel whole beside it, `column_read` on the whole column.
+Rows of `signoff/column.toml` (the project's own), printed by `signoff run` in `.ci/run` on a
+clean clone of commit a6c8a3a. All figures are on the schematic of the column's own cells, with
+the six drawn cells extracted. The trim and spread rows run on the column of packet sources
+with one pixel whole beside it, `column_read` on the whole column.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | packet step of every pixel after the shared 27 C trim, -20 / 27 / 85 C, lowest and highest | 50 mV +-3% | code 16: 49.68 to 49.75 mV | code 23: 49.65 to 49.73 mV | code 9: 49.64 to 49.72 mV | `column_trim` |
 | pixel-to-pixel packet sigma after each sample's own trim (3 samples of 16 pixels, 27 C) | 0.5% | 0.14 to 0.22% | | | `column_spread` |
-| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.005% | 0.021% | 0.0003% | `source_crosstalk` |
+| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.010% | 0.022% | 0.002% | `source_crosstalk` |
 | read gain through the row select against the single channel's S/H | 0.3% | 0.25% | 0.25% | 0.24% | `column_read` |
 | read line's change over a 0.5 us row's last 100 ns | 0.05 mV | 0.028 mV | 0.033 mV | 0.032 mV | `column_read` |
 | residue error of a column pixel (20 nA, code 12452) | +-5 mV | +1.08 mV | +0.54 mV | +2.04 mV | `lone_pixel_residue` |

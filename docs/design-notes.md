@@ -738,6 +738,20 @@ With all six analog cells extracted, `.ci/run` on a clean clone of commit e63f09
 minutes of wall time and 12,880 CPU-seconds on 8 cores (design notes, Layout: deck time and
 devices), inside the 35 minutes that CI aims at with the channel fully drawn.
 
+With the column, `.ci/run` on a clean clone (empty HOME, the shared folder beside it) took
+45.6 minutes on 8 cores for commit 2d92c9c, the configurations one after another and a
+one-core `make trim-column` on the machine for most of the run, and failed on `ctia_dc_gain`
+(KLU, see Column benches). With the column's run beside the others, the clean clone of
+a942983 passed in 42.4 minutes and 15,741 CPU-seconds: the two runs slowed each other's long
+trim searches (566 s each against about 290 s) and KLU's `ctia_startup` took 787 s. With KLU in
+the step deck alone and the column's run at a lower priority, the clean clone of a6c8a3a passed
+in 37.2 minutes and 15,373 CPU-seconds, SIGNOFF PASS on all eight configurations and every
+planted fault caught (the column's fault read 0.064, 0.083 and 0.069% at tt, ss and ff against
+0.05%). The channel's configuration ran its rows in 1,634 s and its faults in 45 s there; the
+column's, niced, ended about 9 minutes after the drawn cells' runs. By its CPU-seconds the same run
+would take about 128 minutes on a machine of two cores, past CI's 120-minute limit (107 minutes
+before the column).
+
 ## Accumulator
 
 `python3 -m obels.pfm_bench` runs the two Icarus benches of `rtl/tb/`: 551 pulses checked
