@@ -70,7 +70,7 @@ trim: rtl extracted
 
 # column trim at 27 C on the column of packet sources, then every whole pixel's step through
 # the read line at the found code: writes the code, the mean and each pixel's step to
-# build/trim/column-CORNER.txt (the whole column's read takes about an hour on one core)
+# build/trim/column-CORNER.txt (about 45 minutes on one core, most of it the whole column's read)
 TRIM_COLUMN := build/signoff/trim-column-$(CORNER)
 trim-column: rtl extracted
 	OBELS_SETTLE_CHECK=1 OBELS_FULL_COLUMN=1 $(SIGNOFF) sim $(COLUMN) column_trim --corner $(CORNER) -j 1 --out $(TRIM_COLUMN)

@@ -23,6 +23,11 @@ STATIC_CLOCKS = 5
 SETTLE_CLOCKS = 600
 
 
+def with_trim(line, code):
+    """A bench's parameter line with its static trim code set."""
+    return line.replace("trim=16 ", f"trim={code} ", 1)
+
+
 def charge_names():
     return [f"q_{k}" for k in range(PIXELS)]
 
@@ -60,7 +65,8 @@ class ColumnTrim:
 
     def _charges(self, code, previous, temp):
         idle = STATIC_CLOCKS if code == previous else SETTLE_CLOCKS
-        line = f".param trim={code} trim_prev={previous} nidle={idle} npk=6 nread=4 period=10"
+        line = SOURCE_LINE.replace("trim=16 trim_prev=16 nidle=5",
+                                   f"trim={code} trim_prev={previous} nidle={idle}", 1)
         deck = self.session.deck(SOURCE_BENCH, {SOURCE_LINE: line}, temp)
         reads = self.session.run(f"sources_{code}_from_{previous}_at_{temp:g}", deck,
                                  "source_reads.txt", charge_names())
@@ -68,16 +74,15 @@ class ColumnTrim:
 
     def full_pixel(self, code, temp):
         """The full pixel's step through its S/H and the read line, with TRIM static."""
-        line = f".param trim={code} code=6554 codefirst={{code}} codeword={{code}} clk=100n"
-        deck = self.session.deck(PIXEL_BENCH, {PIXEL_LINE: line}, temp)
+        deck = self.session.deck(PIXEL_BENCH, {PIXEL_LINE: with_trim(PIXEL_LINE, code)}, temp)
         reads = self.session.run(f"pixel_{code}_at_{temp:g}", deck, "lone_pixel_reads.txt",
                                  ("read_gain", "step_mv", "vout_step_mv"))
         return reads["step_mv"]
 
     def full_column(self, code):
         """Every whole pixel's step at 27 C through its S/H and the read line, TRIM static."""
-        line = f".param trim={code} code=6554 codefirst={{code}} codeword={{code}} clk=100n nrow=5"
-        deck = self.session.deck(COLUMN_BENCH, {COLUMN_LINE: line}, trim.TRIM_TEMP)
+        deck = self.session.deck(COLUMN_BENCH, {COLUMN_LINE: with_trim(COLUMN_LINE, code)},
+                                 trim.TRIM_TEMP)
         names = [f"step_{k}" for k in range(PIXELS)]
         reads = self.session.run(f"column_{code}", deck, "column_steps.txt", names)
         return [reads[name] for name in names]
