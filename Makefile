@@ -6,7 +6,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/obels.toml
 COLUMN := signoff/column.toml
 DRAWN := subtractor trim_dac level_shifter ctia_bias ctia sample_hold
-CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN),signoff/$(cell).toml) $(COLUMN)
+TILES := pixel periphery
+# the column's blocks that only the tiles place, extracted through the column's configuration
+BLOCKS := packet_source source_reference
+CONFIGS := $(CONFIG) $(foreach cell,$(DRAWN) $(TILES),signoff/$(cell).toml) signoff/column_layout.toml $(COLUMN)
 CORNER ?= tt
 VVP := build/rtl/pfm_accumulator.vvp
 COLUMN_VVP := build/rtl/column_logic.vvp
@@ -15,7 +18,7 @@ TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 MODEL := build/model
 
-.PHONY: all rtl gds extracted layout typical trim trim-column column-crosstalk model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
+.PHONY: all rtl gds extracted channel-extracted layout typical trim trim-column column-crosstalk residue-sweep model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
 
 all: rtl
 
@@ -35,24 +38,35 @@ pydeps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 
-# draw the drawn cells into build/gds (layout/draw_core.py and a module a cell for the others)
+# draw the drawn cells into build/gds (layout/draw_core.py and a module a cell for the others),
+# then the column's tiles, which place the drawn cells
 # The kit's PCell library writes a fixed-name file in the temp folder as it loads, so two drawings
 # at once (planted faults built side by side) would collide: each gets its own temp folder.
 gds:
-	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/draw_core.py build/gds; \
-		status=$$?; rm -rf $$tmp; exit $$status
+	@for script in draw_core pixel_cell periphery_cell column_cell; do \
+		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/$$script.py build/gds; \
+		status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # extract each drawn cell and merge its parallel fingers into the schematic's devices
+EXTRACT ?= $(DRAWN) $(TILES) $(BLOCKS)
 extracted: gds
-	@for cell in $(DRAWN); do \
-		$(SIGNOFF) extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
+	@for cell in $(EXTRACT); do \
+		config=signoff/$$cell.toml; [ -f $$config ] || config=$(COLUMN); \
+		$(SIGNOFF) extract $$config $$cell -D merged= || exit 1; \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
 			build/gds/$$cell.wells build/extracted/$$cell.wells.spice || exit 1; \
 	done
 
+# the single channel's six cells alone, for the channel's planted faults: a slip planted in a
+# cell that a tile places would leave the tile's own schematic behind, and its extraction fails
+channel-extracted:
+	@$(MAKE) --no-print-directory extracted EXTRACT="$(DRAWN)"
+
 # draw the core, then DRC, LVS, extraction and the one row of each drawn cell
 layout: extracted
-	@status=0; for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || status=1; done; exit $$status
+	@status=0; for config in $(foreach cell,$(DRAWN) $(TILES),signoff/$(cell).toml) signoff/column_layout.toml; do \
+		$(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # whole channel at tt: residue, its expected value and the error
 typical: rtl extracted
@@ -88,6 +102,17 @@ column-crosstalk: rtl extracted
 	$(SIGNOFF) sim $(CROSSTALK)/crosstalk.toml neighbours_residue --corner tt,ss,ff -j 3 --out $(CROSSTALK)/run
 	@grep -hE '^(residue_error_mv|sh_error_mv|packets|neighbour_pulses|gap_to_read_ns) ' \
 		$(CROSSTALK)/run/spec/neighbours_residue/*/run.log $(CROSSTALK)/run/spec/neighbours_residue/*/post.log
+
+# residue error at 5, 20, 35 and 50 nA, codes matched to the background (50 nA at code 32768),
+# at tt, ss and ff on the extracted channel (outside CI; 2,830 CPU-seconds, 25 minutes on 2 cores)
+RESIDUE_SWEEP := build/residue_sweep
+RESIDUE_JOBS ?= 3
+residue-sweep: rtl extracted
+	@mkdir -p $(RESIDUE_SWEEP)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "residue_sweep"\ndeck = "benches/residue_sweep.sp"\npost = "$(PYTHON) -m obels.residue --no-sh-limit"\n' > $(RESIDUE_SWEEP)/sweep.toml
+	$(SIGNOFF) sim $(RESIDUE_SWEEP)/sweep.toml residue_sweep --corner tt,ss,ff --at iph=5n,20n,35n,50n \
+		-j $(RESIDUE_JOBS) --out $(RESIDUE_SWEEP)/run
+	@cd $(RESIDUE_SWEEP)/run/spec/residue_sweep && grep -H '^residue_error_mv' */post.log
 
 # the model against the transistors at tt, ss and ff, then its 10 ms frame from the tt parameters
 model: rtl extracted pydeps

@@ -1,5 +1,10 @@
 * Column line estimates
-* Resistance of one 75 um pixel pitch of each rail, from the planned widths and the kit's
-* sheet resistances (Metal3 and Metal4 0.103 Ohm/sq): VDDA and VSS 4 um of Metal4, VDDM, VREF and
-* the read line 2 um of Metal3. Capacitance of one pitch of a signal line, 0.1 fF/um.
-.param r_rail=1.93 r_line=3.86 c_pitch=7.5f
+* Resistance of one 69.6 um pixel pitch of each line as drawn, at the kit's high sheet
+* resistance of Metal3 and Metal4 (0.103 Ohm/sq; 0.088 typical): VDDA and VSS 4 um of Metal4,
+* 17.4 squares; VDDM, VREF and the read line 2 um of Metal3, 34.8 squares. Extraction is
+* capacitance only, so the resistance is added by hand wherever the lines run.
+* Capacitance of one pitch of VGS1, NBIAS or the read line where no tile's extraction holds the
+* line (the column of packet sources): the drawn column's extraction less the periphery's and
+* the cells' own gives NBIAS 27.8 fF, VGS1 19.5 fF and the read line 14.2 fF a pitch; the
+* largest stands for all three.
+.param r_rail=1.79 r_line=3.58 c_pitch=28f

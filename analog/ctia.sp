@@ -32,10 +32,13 @@ XM8 d2 PCAS p2 VDDA sg13_hv_pmos w=10u l=1u
 * feedback capacitor, 200 fF
 XCF VOUT IN cap_cmim w=11.49u l=11.49u
 
-* reset switch
-* The PMOS is sized so that its charge cancels the NMOS charge into IN at tt.
-XMRN IN RST VOUT VSS sg13_hv_nmos w=0.3u l=0.45u
-XMRP IN RSTB VOUT VDDA sg13_hv_pmos w=1.25u l=0.4u
+* reset switch and its charge dummy
+* The dummy, source and drain on IN, takes back the switch's charge into IN as RSTB rises.
+* Both are NMOS with the same gate swing, so the two charges track over corners and supply.
+* A PMOS switch never conducts here (1 V of drive against 2.3 V of body bias), so it could
+* cancel only by its overlap, which the kit's extracted devices shorten.
+XMRN IN RST VOUT VSS sg13_hv_nmos w=0.6u l=0.45u      ; twice the dummy's width, overlaps alike
+XMRD IN RSTB IN VSS sg13_hv_nmos w=0.3u l=0.55u       ; L for the switch's share into IN, 0.6
 XMIN RSTB RST VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XMIP RSTB RST VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
 .ends

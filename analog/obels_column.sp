@@ -1,6 +1,7 @@
 * OBELS pixel column
 .include analog/column_lines.sp
 .include analog/pixel.sp
+.include analog/periphery.sp
 .subckt obels_column VDDA VDDM VDDL VSS VREF IREF CLK RST_N CLR_N SHIFT LOAD
 + CODE15 CODE14 CODE13 CODE12 CODE11 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + ROW_STEP ROW_IN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST SAMPLE SAMPLEB
@@ -9,10 +10,8 @@
 + READ
 
 * periphery, at the pixel 0 end
-XBIAS VDDA VSS NBIAS NCAS PCAS PBIAS ctia_bias
-XDAC VDDA VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGS1 trim_dac
-XREF VDDM VGS1 source_reference
-XSINK VDDA VSS PBIAS READ read_sink
+XPER VDDA VDDM VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGS1 NBIAS NCAS PCAS PBIAS READ VREF VDDL
++ RST SAMPLE SAMPLEB periphery
 
 * column logic
 * The RTL runs in Icarus through d_cosim; each pixel's PULSE and ROW are driven through a
@@ -34,7 +33,7 @@ AOUT [DP15 DP14 DP13 DP12 DP11 DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DR15
 * lines along the column
 * Each rail and the read line is a chain of one resistor a pitch, fed from the periphery's end.
 * VDDM carries only the reference's and the M1s' current. VGS1 and the bias lines carry no DC
-* current and are one node each, with each pitch's wire capacitance.
+* current and are one node each. The lines' capacitance is in the drawn tiles' extraction.
 
 * pixel 0
 RA0 VDDA VDDA_0 {r_rail}
@@ -42,12 +41,9 @@ RS0 VSS VSS_0 {r_rail}
 RM0 VDDM VDDM_0 {r_line}
 RB0 VREF VREF_0 {r_line}
 RR0 READ READ_0 {r_line}
-CG0 VGS1 VSS {c_pitch} ; wire estimate
-CN0 NBIAS VSS {c_pitch} ; wire estimate
-CR0 READ_0 VSS {c_pitch} ; wire estimate
 XDP0 PULSE_0 PQ0 VDDL VSS_0 sg13g2_buf_2
 XDR0 ROW_0 RQ0 VDDL VSS_0 sg13g2_buf_2
-XP0 VDDA_0 VDDM_0 VDDL VSS_0 VREF_0 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_0
+XP0 VDDA_0 VDDM_0 VDDL VSS_0 VREF_0 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_0
 + ROW_0 IN0 VOUT0 READ_0 pixel
 
 * pixel 1
@@ -56,12 +52,9 @@ RS1 VSS_0 VSS_1 {r_rail}
 RM1 VDDM_0 VDDM_1 {r_line}
 RB1 VREF_0 VREF_1 {r_line}
 RR1 READ_0 READ_1 {r_line}
-CG1 VGS1 VSS {c_pitch} ; wire estimate
-CN1 NBIAS VSS {c_pitch} ; wire estimate
-CR1 READ_1 VSS {c_pitch} ; wire estimate
 XDP1 PULSE_1 PQ1 VDDL VSS_1 sg13g2_buf_2
 XDR1 ROW_1 RQ1 VDDL VSS_1 sg13g2_buf_2
-XP1 VDDA_1 VDDM_1 VDDL VSS_1 VREF_1 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_1
+XP1 VDDA_1 VDDM_1 VDDL VSS_1 VREF_1 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_1
 + ROW_1 IN1 VOUT1 READ_1 pixel
 
 * pixel 2
@@ -70,12 +63,9 @@ RS2 VSS_1 VSS_2 {r_rail}
 RM2 VDDM_1 VDDM_2 {r_line}
 RB2 VREF_1 VREF_2 {r_line}
 RR2 READ_1 READ_2 {r_line}
-CG2 VGS1 VSS {c_pitch} ; wire estimate
-CN2 NBIAS VSS {c_pitch} ; wire estimate
-CR2 READ_2 VSS {c_pitch} ; wire estimate
 XDP2 PULSE_2 PQ2 VDDL VSS_2 sg13g2_buf_2
 XDR2 ROW_2 RQ2 VDDL VSS_2 sg13g2_buf_2
-XP2 VDDA_2 VDDM_2 VDDL VSS_2 VREF_2 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_2
+XP2 VDDA_2 VDDM_2 VDDL VSS_2 VREF_2 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_2
 + ROW_2 IN2 VOUT2 READ_2 pixel
 
 * pixel 3
@@ -84,12 +74,9 @@ RS3 VSS_2 VSS_3 {r_rail}
 RM3 VDDM_2 VDDM_3 {r_line}
 RB3 VREF_2 VREF_3 {r_line}
 RR3 READ_2 READ_3 {r_line}
-CG3 VGS1 VSS {c_pitch} ; wire estimate
-CN3 NBIAS VSS {c_pitch} ; wire estimate
-CR3 READ_3 VSS {c_pitch} ; wire estimate
 XDP3 PULSE_3 PQ3 VDDL VSS_3 sg13g2_buf_2
 XDR3 ROW_3 RQ3 VDDL VSS_3 sg13g2_buf_2
-XP3 VDDA_3 VDDM_3 VDDL VSS_3 VREF_3 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_3
+XP3 VDDA_3 VDDM_3 VDDL VSS_3 VREF_3 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_3
 + ROW_3 IN3 VOUT3 READ_3 pixel
 
 * pixel 4
@@ -98,12 +85,9 @@ RS4 VSS_3 VSS_4 {r_rail}
 RM4 VDDM_3 VDDM_4 {r_line}
 RB4 VREF_3 VREF_4 {r_line}
 RR4 READ_3 READ_4 {r_line}
-CG4 VGS1 VSS {c_pitch} ; wire estimate
-CN4 NBIAS VSS {c_pitch} ; wire estimate
-CR4 READ_4 VSS {c_pitch} ; wire estimate
 XDP4 PULSE_4 PQ4 VDDL VSS_4 sg13g2_buf_2
 XDR4 ROW_4 RQ4 VDDL VSS_4 sg13g2_buf_2
-XP4 VDDA_4 VDDM_4 VDDL VSS_4 VREF_4 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_4
+XP4 VDDA_4 VDDM_4 VDDL VSS_4 VREF_4 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_4
 + ROW_4 IN4 VOUT4 READ_4 pixel
 
 * pixel 5
@@ -112,12 +96,9 @@ RS5 VSS_4 VSS_5 {r_rail}
 RM5 VDDM_4 VDDM_5 {r_line}
 RB5 VREF_4 VREF_5 {r_line}
 RR5 READ_4 READ_5 {r_line}
-CG5 VGS1 VSS {c_pitch} ; wire estimate
-CN5 NBIAS VSS {c_pitch} ; wire estimate
-CR5 READ_5 VSS {c_pitch} ; wire estimate
 XDP5 PULSE_5 PQ5 VDDL VSS_5 sg13g2_buf_2
 XDR5 ROW_5 RQ5 VDDL VSS_5 sg13g2_buf_2
-XP5 VDDA_5 VDDM_5 VDDL VSS_5 VREF_5 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_5
+XP5 VDDA_5 VDDM_5 VDDL VSS_5 VREF_5 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_5
 + ROW_5 IN5 VOUT5 READ_5 pixel
 
 * pixel 6
@@ -126,12 +107,9 @@ RS6 VSS_5 VSS_6 {r_rail}
 RM6 VDDM_5 VDDM_6 {r_line}
 RB6 VREF_5 VREF_6 {r_line}
 RR6 READ_5 READ_6 {r_line}
-CG6 VGS1 VSS {c_pitch} ; wire estimate
-CN6 NBIAS VSS {c_pitch} ; wire estimate
-CR6 READ_6 VSS {c_pitch} ; wire estimate
 XDP6 PULSE_6 PQ6 VDDL VSS_6 sg13g2_buf_2
 XDR6 ROW_6 RQ6 VDDL VSS_6 sg13g2_buf_2
-XP6 VDDA_6 VDDM_6 VDDL VSS_6 VREF_6 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_6
+XP6 VDDA_6 VDDM_6 VDDL VSS_6 VREF_6 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_6
 + ROW_6 IN6 VOUT6 READ_6 pixel
 
 * pixel 7
@@ -140,12 +118,9 @@ RS7 VSS_6 VSS_7 {r_rail}
 RM7 VDDM_6 VDDM_7 {r_line}
 RB7 VREF_6 VREF_7 {r_line}
 RR7 READ_6 READ_7 {r_line}
-CG7 VGS1 VSS {c_pitch} ; wire estimate
-CN7 NBIAS VSS {c_pitch} ; wire estimate
-CR7 READ_7 VSS {c_pitch} ; wire estimate
 XDP7 PULSE_7 PQ7 VDDL VSS_7 sg13g2_buf_2
 XDR7 ROW_7 RQ7 VDDL VSS_7 sg13g2_buf_2
-XP7 VDDA_7 VDDM_7 VDDL VSS_7 VREF_7 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_7
+XP7 VDDA_7 VDDM_7 VDDL VSS_7 VREF_7 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_7
 + ROW_7 IN7 VOUT7 READ_7 pixel
 
 * pixel 8
@@ -154,12 +129,9 @@ RS8 VSS_7 VSS_8 {r_rail}
 RM8 VDDM_7 VDDM_8 {r_line}
 RB8 VREF_7 VREF_8 {r_line}
 RR8 READ_7 READ_8 {r_line}
-CG8 VGS1 VSS {c_pitch} ; wire estimate
-CN8 NBIAS VSS {c_pitch} ; wire estimate
-CR8 READ_8 VSS {c_pitch} ; wire estimate
 XDP8 PULSE_8 PQ8 VDDL VSS_8 sg13g2_buf_2
 XDR8 ROW_8 RQ8 VDDL VSS_8 sg13g2_buf_2
-XP8 VDDA_8 VDDM_8 VDDL VSS_8 VREF_8 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_8
+XP8 VDDA_8 VDDM_8 VDDL VSS_8 VREF_8 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_8
 + ROW_8 IN8 VOUT8 READ_8 pixel
 
 * pixel 9
@@ -168,12 +140,9 @@ RS9 VSS_8 VSS_9 {r_rail}
 RM9 VDDM_8 VDDM_9 {r_line}
 RB9 VREF_8 VREF_9 {r_line}
 RR9 READ_8 READ_9 {r_line}
-CG9 VGS1 VSS {c_pitch} ; wire estimate
-CN9 NBIAS VSS {c_pitch} ; wire estimate
-CR9 READ_9 VSS {c_pitch} ; wire estimate
 XDP9 PULSE_9 PQ9 VDDL VSS_9 sg13g2_buf_2
 XDR9 ROW_9 RQ9 VDDL VSS_9 sg13g2_buf_2
-XP9 VDDA_9 VDDM_9 VDDL VSS_9 VREF_9 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_9
+XP9 VDDA_9 VDDM_9 VDDL VSS_9 VREF_9 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_9
 + ROW_9 IN9 VOUT9 READ_9 pixel
 
 * pixel 10
@@ -182,12 +151,9 @@ RS10 VSS_9 VSS_10 {r_rail}
 RM10 VDDM_9 VDDM_10 {r_line}
 RB10 VREF_9 VREF_10 {r_line}
 RR10 READ_9 READ_10 {r_line}
-CG10 VGS1 VSS {c_pitch} ; wire estimate
-CN10 NBIAS VSS {c_pitch} ; wire estimate
-CR10 READ_10 VSS {c_pitch} ; wire estimate
 XDP10 PULSE_10 PQ10 VDDL VSS_10 sg13g2_buf_2
 XDR10 ROW_10 RQ10 VDDL VSS_10 sg13g2_buf_2
-XP10 VDDA_10 VDDM_10 VDDL VSS_10 VREF_10 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_10
+XP10 VDDA_10 VDDM_10 VDDL VSS_10 VREF_10 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_10
 + ROW_10 IN10 VOUT10 READ_10 pixel
 
 * pixel 11
@@ -196,12 +162,9 @@ RS11 VSS_10 VSS_11 {r_rail}
 RM11 VDDM_10 VDDM_11 {r_line}
 RB11 VREF_10 VREF_11 {r_line}
 RR11 READ_10 READ_11 {r_line}
-CG11 VGS1 VSS {c_pitch} ; wire estimate
-CN11 NBIAS VSS {c_pitch} ; wire estimate
-CR11 READ_11 VSS {c_pitch} ; wire estimate
 XDP11 PULSE_11 PQ11 VDDL VSS_11 sg13g2_buf_2
 XDR11 ROW_11 RQ11 VDDL VSS_11 sg13g2_buf_2
-XP11 VDDA_11 VDDM_11 VDDL VSS_11 VREF_11 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_11
+XP11 VDDA_11 VDDM_11 VDDL VSS_11 VREF_11 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_11
 + ROW_11 IN11 VOUT11 READ_11 pixel
 
 * pixel 12
@@ -210,12 +173,9 @@ RS12 VSS_11 VSS_12 {r_rail}
 RM12 VDDM_11 VDDM_12 {r_line}
 RB12 VREF_11 VREF_12 {r_line}
 RR12 READ_11 READ_12 {r_line}
-CG12 VGS1 VSS {c_pitch} ; wire estimate
-CN12 NBIAS VSS {c_pitch} ; wire estimate
-CR12 READ_12 VSS {c_pitch} ; wire estimate
 XDP12 PULSE_12 PQ12 VDDL VSS_12 sg13g2_buf_2
 XDR12 ROW_12 RQ12 VDDL VSS_12 sg13g2_buf_2
-XP12 VDDA_12 VDDM_12 VDDL VSS_12 VREF_12 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_12
+XP12 VDDA_12 VDDM_12 VDDL VSS_12 VREF_12 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_12
 + ROW_12 IN12 VOUT12 READ_12 pixel
 
 * pixel 13
@@ -224,12 +184,9 @@ RS13 VSS_12 VSS_13 {r_rail}
 RM13 VDDM_12 VDDM_13 {r_line}
 RB13 VREF_12 VREF_13 {r_line}
 RR13 READ_12 READ_13 {r_line}
-CG13 VGS1 VSS {c_pitch} ; wire estimate
-CN13 NBIAS VSS {c_pitch} ; wire estimate
-CR13 READ_13 VSS {c_pitch} ; wire estimate
 XDP13 PULSE_13 PQ13 VDDL VSS_13 sg13g2_buf_2
 XDR13 ROW_13 RQ13 VDDL VSS_13 sg13g2_buf_2
-XP13 VDDA_13 VDDM_13 VDDL VSS_13 VREF_13 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_13
+XP13 VDDA_13 VDDM_13 VDDL VSS_13 VREF_13 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_13
 + ROW_13 IN13 VOUT13 READ_13 pixel
 
 * pixel 14
@@ -238,12 +195,9 @@ RS14 VSS_13 VSS_14 {r_rail}
 RM14 VDDM_13 VDDM_14 {r_line}
 RB14 VREF_13 VREF_14 {r_line}
 RR14 READ_13 READ_14 {r_line}
-CG14 VGS1 VSS {c_pitch} ; wire estimate
-CN14 NBIAS VSS {c_pitch} ; wire estimate
-CR14 READ_14 VSS {c_pitch} ; wire estimate
 XDP14 PULSE_14 PQ14 VDDL VSS_14 sg13g2_buf_2
 XDR14 ROW_14 RQ14 VDDL VSS_14 sg13g2_buf_2
-XP14 VDDA_14 VDDM_14 VDDL VSS_14 VREF_14 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_14
+XP14 VDDA_14 VDDM_14 VDDL VSS_14 VREF_14 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_14
 + ROW_14 IN14 VOUT14 READ_14 pixel
 
 * pixel 15
@@ -252,11 +206,53 @@ RS15 VSS_14 VSS_15 {r_rail}
 RM15 VDDM_14 VDDM_15 {r_line}
 RB15 VREF_14 VREF_15 {r_line}
 RR15 READ_14 READ_15 {r_line}
-CG15 VGS1 VSS {c_pitch} ; wire estimate
-CN15 NBIAS VSS {c_pitch} ; wire estimate
-CR15 READ_15 VSS {c_pitch} ; wire estimate
 XDP15 PULSE_15 PQ15 VDDL VSS_15 sg13g2_buf_2
 XDR15 ROW_15 RQ15 VDDL VSS_15 sg13g2_buf_2
-XP15 VDDA_15 VDDM_15 VDDL VSS_15 VREF_15 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_15
+XP15 VDDA_15 VDDM_15 VDDL VSS_15 VREF_15 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_15
 + ROW_15 IN15 VOUT15 READ_15 pixel
 .ends obels_column
+
+* OBELS column as drawn
+* The sixteen pixel tiles and the periphery on single nets, as they abut: the netlist that the
+* column's layout is compared with. The simulated column above adds the lines' resistance and
+* the logic.
+.subckt column_array VDDA VDDM VDDL VSS VREF IREF T4 T3 T2 T1 T0 RST SAMPLE SAMPLEB READ
++ PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 PULSE8 PULSE9 PULSE10 PULSE11 PULSE12 PULSE13 PULSE14 PULSE15
++ ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
++ IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15
++ VOUT0 VOUT1 VOUT2 VOUT3 VOUT4 VOUT5 VOUT6 VOUT7 VOUT8 VOUT9 VOUT10 VOUT11 VOUT12 VOUT13 VOUT14 VOUT15
+XPER VDDA VDDM VSS IREF T4 T3 T2 T1 T0 VGS1 NBIAS NCAS PCAS PBIAS READ VREF VDDL RST SAMPLE
++ SAMPLEB periphery
+XP0 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE0 ROW0
++ IN0 VOUT0 READ pixel
+XP1 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE1 ROW1
++ IN1 VOUT1 READ pixel
+XP2 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE2 ROW2
++ IN2 VOUT2 READ pixel
+XP3 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE3 ROW3
++ IN3 VOUT3 READ pixel
+XP4 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE4 ROW4
++ IN4 VOUT4 READ pixel
+XP5 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE5 ROW5
++ IN5 VOUT5 READ pixel
+XP6 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE6 ROW6
++ IN6 VOUT6 READ pixel
+XP7 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE7 ROW7
++ IN7 VOUT7 READ pixel
+XP8 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE8 ROW8
++ IN8 VOUT8 READ pixel
+XP9 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE9 ROW9
++ IN9 VOUT9 READ pixel
+XP10 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE10 ROW10
++ IN10 VOUT10 READ pixel
+XP11 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE11 ROW11
++ IN11 VOUT11 READ pixel
+XP12 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE12 ROW12
++ IN12 VOUT12 READ pixel
+XP13 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE13 ROW13
++ IN13 VOUT13 READ pixel
+XP14 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE14 ROW14
++ IN14 VOUT14 READ pixel
+XP15 VDDA VDDM VDDL VSS VREF VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE15 ROW15
++ IN15 VOUT15 READ pixel
+.ends column_array

@@ -36,6 +36,6 @@ Xtrickle fout NBIAS VSS VSS sg13_hv_nmos w=1u l=4u ; 0.5 uA, a fifth of the read
 * row select onto the read line
 * A wide pass gate: the selected follower's current crosses it, and the part of its resistance
 * that moves with the level moves the read's gain.
-Xsel_n fout SEL READ VSS sg13_hv_nmos w=10u l=0.45u
-Xsel_p fout SELB READ VDDA sg13_hv_pmos w=10u l=0.4u
+Xsel_n fout SEL READ VSS sg13_hv_nmos w=10u l=0.45u ng=4 ; four 2.5 um fingers
+Xsel_p fout SELB READ VDDA sg13_hv_pmos w=10u l=0.4u ng=4
 .ends sample_hold_select

@@ -1,7 +1,7 @@
 * Column fixture for the benches
 .include analog/obels_column.sp
 .include benches/column_drive.sp
-IREF VDDA IREF 1u ; bench reference, fed from VDDA so it counts in the power
+IREF VDDA IREF 6u ; bench reference, fed from VDDA so it counts in the power
 
 * detectors: 1 pF || 1 GOhm
 CDET0 IN0 VDET 1p

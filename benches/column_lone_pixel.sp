@@ -4,6 +4,7 @@
 * come out on ports of their own, so that the bench can read their currents.
 .include analog/column_lines.sp
 .include analog/pixel.sp
+.include analog/periphery.sp
 .subckt column_lone_pixel VDDA VDDAPER VDDAP VDDAT VDDM VDDMREF VDDL VSS READSINK VREF IREF CLK RST_N
 + CLR_N SHIFT LOAD
 + CODE15 CODE14 CODE13 CODE12 CODE11 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
@@ -11,10 +12,8 @@
 + IN15 VOUT15 READ
 
 * periphery
-XBIAS VDDAPER VSS NBIAS NCAS PCAS PBIAS ctia_bias
-XDAC VDDAPER VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGS1 trim_dac
-XREF VDDMREF VGS1 source_reference
-XSINK VDDAPER VSS PBIAS READSINK read_sink
+XPER VDDAPER VDDMREF VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VGS1 NBIAS NCAS PCAS PBIAS READSINK VREF
++ VDDL RST SAMPLE SAMPLEB periphery
 
 * column logic
 AIN [CLK RST_N CLR_N SHIFT LOAD CODE15 CODE14 CODE13 CODE12 CODE11 CODE10 CODE9 CODE8 CODE7 CODE6
@@ -189,11 +188,9 @@ RS15 VSS_14 VSS_15 {r_rail}
 RM15 VDDM_14 VDDM_15 {r_line}
 RB15 VREF_14 VREF_15 {r_line}
 RR15 READ_14 READ_15 {r_line}
-CG15 VGS1 VSS {c_pitch} ; wire estimate
-CN15 NBIAS VSS {c_pitch} ; wire estimate
-CR15 READ_15 VSS {c_pitch} ; wire estimate
+* the tile's extraction carries its own pitch of the lines
 XDP15 PULSE_15 PQ15 VDDL VSS_15 sg13g2_buf_2
 XDR15 ROW_15 RQ15 VDDL VSS_15 sg13g2_buf_2
-XP15 VDDAP VDDM_15 VDDL VSS_15 VREF_15 VGS1 NBIAS NCAS PCAS PBIAS RST SAMPLE SAMPLEB PULSE_15
+XP15 VDDAP VDDM_15 VDDL VSS_15 VREF_15 VGS1 NBIAS NCAS PCAS RST SAMPLE SAMPLEB PULSE_15
 + ROW_15 IN15 VOUT15 READ_15 pixel
 .ends column_lone_pixel

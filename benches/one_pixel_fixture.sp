@@ -6,7 +6,7 @@
 VSPER VDDA VDDAPER 0
 VSPIX VDDAT VDDAP 0
 VSSINK READ READSINK 0
-IREF VDDAPER IREF 1u ; bench reference, counted with the periphery
+IREF VDDAPER IREF 6u ; bench reference, counted with the periphery
 
 * detector of the full pixel: 1 pF || 1 GOhm
 CDET15 IN15 VDET 1p

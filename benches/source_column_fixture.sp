@@ -15,7 +15,7 @@ VDDA VDDA 0 {vdd}
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vddl}
 VREF VREF 0 1.0
-IREF VDDA IREF 1u
+IREF VDDA IREF 6u
 
 * trim pins: static at trim, or moving from trim_prev to trim at 200 ns
 VT4 TS4 0 PWL(0 {vdd*bit(trim_prev,4)} 200n {vdd*bit(trim_prev,4)} 201n {vdd*bit(trim,4)})

@@ -87,7 +87,7 @@ def draw(ly):
         y_inb = gate_con(top, g, YP + 10.18, True)
     for g in ref_gates:
         y_ref = gate_con(top, g, YP - 0.18, False)
-    bar(top, gp[0][0] + 0.05, XS + 2.73, y_inb)              # IN, on to the switch
+    bar(top, gp[0][0] + 0.05, XS + 3.66, y_inb)              # IN, on to the switch and dummy
     bar(top, gp[1][0] + 0.05, gp[10][1] - 0.05, y_ref)       # VREF
     for xd, side in ((xp - 1.98, 0.9), (xp + 17.16, 25.5)):  # dummies, all on VSS
         sd, gd = mos(ly, top, "nmosHV", xd, YP, 10.0, 1.0, 1)
@@ -158,21 +158,26 @@ def draw(ly):
     box(top, "nwell", 0.38, Y_RAIL - 0.62, 41.42, Y_RAIL + 1.62)
     box(top, "psd", X8 - 2.56, YQ - 0.65, X7 + 1.86, YM + 2.4)
 
-    # reset switch: XMRN and XMRP, IN on the left strips, VOUT on the right ones
-    ysn, ysp = 17.3, 17.6
-    srn, grn = mos(ly, top, "nmosHV", XS, ysn, 0.3, 0.45)
-    srp, grp = mos(ly, top, "pmosHV", XS + 2.5, ysp, 1.25, 0.4)
-    strip(top, srn[0], ysn + 0.3, y_inb)
-    strip(top, srp[0], ysp + 1.25, y_inb)
-    via1(top, srn[1], ysn + 0.15)
+    # reset switch XMRN (IN left, VOUT right) and its charge dummy XMRD (IN on both strips)
+    ysn = 17.3
+    srn, grn = mos(ly, top, "nmosHV", XS, ysn, 0.6, 0.45)
+    srd, grd = mos(ly, top, "nmosHV", XS + 2.5, ysn, 0.3, 0.55)
+    for x in srd:
+        strip(top, x, ysn + 0.3, y_inb)
+    via1(top, srn[1], ysn + 0.3)
+
+    # IN's coupling to RST matched to RSTB's
+    # The dummy's two IN strips flank RSTB's gate, the switch's one strip RST's, so RST couples
+    # less into IN. A RST fin under the IN bar and the IN strip run down beside RST's poly make
+    # the two extracted couplings equal (74 aF each), and their opposite edges cancel.
+    strip(top, srn[0], ysn - 0.3, y_inb)
+    box(top, "poly", grn[0][0], ysn + 0.6, grn[0][1], y_inb + 0.13)
     y_vs = 19.4
-    strip(top, srp[1], ysp + 1.25, y_vs + 0.195)
-    via1(top, srp[1], y_vs)
-    wire(top, "m2", srn[1], ysn + 0.15, srn[1], y_vs + 0.15, 0.3)
-    wire(top, "m2", x_vo - 0.15, y_vs, srp[1] + 0.15, y_vs, 0.3)
+    wire(top, "m2", srn[1], ysn + 0.3, srn[1], y_vs + 0.15, 0.3)
+    wire(top, "m2", x_vo - 0.15, y_vs, srn[1] + 0.15, y_vs, 0.3)
     wire(top, "m2", x_vo, y_vs - 0.15, x_vo, y_drn + 0.15, 0.3)
 
-    # inverter below: XMIN under XMRN, XMIP in the switch's well
+    # inverter below: XMIN under XMRN, XMIP in its own well
     yi = 15.0
     sin_, gin = mos(ly, top, "nmosHV", XS, yi, 0.3, 0.45)
     sip, gip = mos(ly, top, "pmosHV", XS + 3.5, yi, 0.6, 0.4)
@@ -183,19 +188,19 @@ def draw(ly):
     x_rst = 29.2
     polycon(top, x_rst, 14.45)
     box(top, "m1", x_rst - 0.13, 13.4, x_rst + 0.13, 14.58)
-    box(top, "poly", grp[0][0], 16.55, grp[0][1], ysp - 0.18)                 # RSTB contact
-    polycon(top, (grp[0][0] + grp[0][1]) / 2, 16.7)
+    box(top, "poly", grd[0][0], 16.55, grd[0][1], ysn - 0.18)                 # RSTB contact
+    polycon(top, (grd[0][0] + grd[0][1]) / 2, 16.7)
     strip(top, sin_[1], yi + 0.3, 15.76)                                      # RSTB
     box(top, "m1", sin_[1] - 0.08, 15.5, sip[0] + 0.08, 15.76)
     strip(top, sip[0], yi + 0.6, 15.76)
-    x_rb = (grp[0][0] + grp[0][1]) / 2
+    x_rb = (grd[0][0] + grd[0][1]) / 2
     box(top, "m1", x_rb - 0.08, 15.5, x_rb + 0.08, 16.6)
     box(top, "m1", 25.5, yi, sin_[0] + 0.08, yi + 0.3)                        # XMIN to VSS
     place(top, pcell(ly, "ntap1", {"w": "1u", "l": "1u"}), 32.5, yi)
     box(top, "m1", sip[1] - 0.08, yi, 32.6, yi + 0.6)                         # XMIP to VDDA
     box(top, "m1", 33.4, 15.2, XR + 0.5, 15.8)
     box(top, "m1", XR, 15.2, XR + 0.5, Y_RAIL + 0.5)
-    box(top, "nwell", XS + 1.8, 14.3, 34.2, 19.5)
+    box(top, "nwell", XS + 2.8, 14.3, 34.2, 16.65)
 
     # Cf: one MIM, bottom plate (Metal5) on IN, top plate (TopMetal1) on VOUT
     place(top, pcell(ly, "cmim", {"w": "%gu" % WMIM, "l": "%gu" % WMIM}), XMIM, YMIM)

@@ -152,6 +152,49 @@ def ring(ly, top, name, x0, x1, y0, y1):
 
 
 
+def switch_pair(ly, top, yd, x_drain):
+    """M3 (VB, PH) and M2 (IN, PHB) sharing drain D on D's line yd, D to x_drain, and C_D.
+
+    Gives the switches' left edge and lower strip (ax, ay), their width, the strips' pitch and
+    the gates' y (PH, PHB).
+    """
+    # Each is 0.5 x 0.4 um: the spread of width and length leaves part of each gate edge's
+    # coupling in the packet, so the switches are kept small. The pair stands upright, so D
+    # leaves its strip between the gates' ends, straight towards M1's drain.
+    ws, ls = 0.5, 0.4
+    sp = ls + 0.38                                  # pitch of the three diffusion strips
+    ax = -0.7 - 1.8 - 0.62 - ws                     # NW.b1 to the array's well
+    ay = yd - sp - 0.15                             # D's strip on D's line
+    sw = pcell(ly, "pmosHV", {"w": "%gu" % (2 * ws), "l": "%gu" % ls, "ng": 2})
+    top.insert(db.DCellInstArray(sw.cell_index(), db.DTrans(1, False, ax + ws, ay)))
+    gy = [ay + 0.34 + ls / 2, ay + 0.34 + sp + ls / 2]   # PH, PHB
+    for y in gy:
+        box(top, "poly", ax - 0.46, y - ls / 2, ax, y + ls / 2)
+        box(top, "cont", ax - 0.39, y - 0.08, ax - 0.23, y + 0.08)
+        box(top, "m1", ax - 0.6, y - 0.13, ax - 0.18, y + 0.13)
+    place(top, pcell(ly, "ntap1", {"w": "1u", "l": "1u"}), ax - 0.5, ay - 1.7)
+    box(top, "m1", ax, ay - 0.73, ax + ws, ay + 0.23)
+    for lay in ("nwell", "tgo"):
+        box(top, lay, ax - 1.12, ay - 2.32, ax + ws + 0.62, ay + 2 * sp + 0.3 + 0.62)
+
+    # D: from between the gates to M1's drain, up to the MIM's top plate on the way
+    # The MIM sits over the switches on its VB plate; D's via stack stands beside the plate.
+    wire(top, "m1", ax + ws, yd, x_drain, yd, 0.16)
+    xm = ax + ws / 2                                # MIM's centre
+    xv = xm + 0.57 + 0.6 + 0.4 + 0.31               # D's via stack
+    stack(top, xv, yd)
+    box(top, "m5", xv - 0.31, yd - 0.31, xv + 0.31, yd + 0.31)
+    box(top, "topvia1", xv - 0.21, yd - 0.21, xv + 0.21, yd + 0.21)
+    # 1.14 x 1.14 um is 1.2996 um2, under MIM.f's 1.30 um2; LVS takes 1.145 um within its 1%.
+    place(top, pcell(ly, "cmim", {"w": "1.14u", "l": "1.145u"}), xm - 0.57, yd - 0.57)
+    box(top, "tm1", xm - 0.63, yd - 0.82, xv + 0.63, yd + 0.82)
+
+    # VB: the well tap up to the MIM's bottom plate
+    stack(top, ax, ay - 1.2)
+    box(top, "m5", xm - 1.17, ay - 1.5, xm + 1.17, yd + 1.175)
+    return ax, ay, ws, sp, gy
+
+
 # subtractor
 
 def subtractor(ly):
@@ -233,42 +276,9 @@ def subtractor(ly):
     for lay in ("nwell", "tgo"):
         box(top, lay, -0.7, y_nw0, wr + 0.7, y_nw1)
 
-    # switches M3 (VB, PH) and M2 (IN, PHB) sharing drain D, in a well tied to VB
-    # Each is 0.5 x 0.4 um: the spread of width and length leaves part of each gate edge's
-    # coupling in the packet, so the switches are kept small. The pair stands upright, so D
-    # leaves its strip between the gates' ends, straight towards M1's drain.
+    # switches, D and C_D, out to M1's drain
     yd = ys[m1b] + hr / 2                           # D's line from M1's upper row
-    ws, ls = 0.5, 0.4
-    sp = ls + 0.38                                  # pitch of the three diffusion strips
-    ax = -0.7 - 1.8 - 0.62 - ws                     # NW.b1 to the array's well
-    ay = yd - sp - 0.15                             # D's strip on D's line
-    sw = pcell(ly, "pmosHV", {"w": "%gu" % (2 * ws), "l": "%gu" % ls, "ng": 2})
-    top.insert(db.DCellInstArray(sw.cell_index(), db.DTrans(1, False, ax + ws, ay)))
-    gy = [ay + 0.34 + ls / 2, ay + 0.34 + sp + ls / 2]   # PH, PHB
-    for y in gy:
-        box(top, "poly", ax - 0.46, y - ls / 2, ax, y + ls / 2)
-        box(top, "cont", ax - 0.39, y - 0.08, ax - 0.23, y + 0.08)
-        box(top, "m1", ax - 0.6, y - 0.13, ax - 0.18, y + 0.13)
-    place(top, pcell(ly, "ntap1", {"w": "1u", "l": "1u"}), ax - 0.5, ay - 1.7)
-    box(top, "m1", ax, ay - 0.73, ax + ws, ay + 0.23)
-    for lay in ("nwell", "tgo"):
-        box(top, lay, ax - 1.12, ay - 2.32, ax + ws + 0.62, ay + 2 * sp + 0.3 + 0.62)
-
-    # D: from between the gates to M1's drain, up to the MIM's top plate on the way
-    # The MIM sits over the switches on its VB plate; D's via stack stands beside the plate.
-    wire(top, "m1", ax + ws, yd, xc[0], yd, 0.16)
-    xm = ax + ws / 2                                # MIM's centre
-    xv = xm + 0.57 + 0.6 + 0.4 + 0.31               # D's via stack
-    stack(top, xv, yd)
-    box(top, "m5", xv - 0.31, yd - 0.31, xv + 0.31, yd + 0.31)
-    box(top, "topvia1", xv - 0.21, yd - 0.21, xv + 0.21, yd + 0.21)
-    # 1.14 x 1.14 um is 1.2996 um2, under MIM.f's 1.30 um2; LVS takes 1.145 um within its 1%.
-    place(top, pcell(ly, "cmim", {"w": "1.14u", "l": "1.145u"}), xm - 0.57, yd - 0.57)
-    box(top, "tm1", xm - 0.63, yd - 0.82, xv + 0.63, yd + 0.82)
-
-    # VB: the well tap up to the MIM's bottom plate
-    stack(top, ax, ay - 1.2)
-    box(top, "m5", xm - 1.17, ay - 1.5, xm + 1.17, yd + 1.175)
+    ax, ay, ws, sp, gy = switch_pair(ly, top, yd, xc[0])
 
     # ports
     port(top, "m1", "VDDA", 2.0, ys[0] - 1.5, 6.0, ys[0] - 0.7, draw=False)

@@ -18,9 +18,9 @@ FULL_PIXEL = 15
 TEMPS = (-20, 27, 85)
 STATIC_CLOCKS = 5
 
-# idle clocks after a TRIM change: 60 us, at least seven of VGS1's time constants with the
-# column's sixteen gates on it (bench column_vgs1_settle, row column_vgs1_settle at 60/7 us)
-SETTLE_CLOCKS = 600
+# idle clocks after a TRIM change: 30 us, at least seven of VGS1's time constants with the
+# column's sixteen gates on it (bench column_vgs1_settle, row column_vgs1_settle at most 4.28 us)
+SETTLE_CLOCKS = 300
 
 
 def with_trim(line, code):

@@ -95,7 +95,7 @@ def test_out_of_range_column_fails():
 
 
 def test_wait_is_seven_time_constants_of_the_row():
-    assert column_trim.SETTLE_CLOCKS * 0.1 / 7 >= 8.57
+    assert column_trim.SETTLE_CLOCKS * 0.1 / 7 >= 4.28
 
 
 def test_trim_code_goes_into_each_bench_line():
@@ -103,4 +103,4 @@ def test_trim_code_goes_into_each_bench_line():
     assert column_trim.with_trim(column_trim.COLUMN_LINE, 9).startswith(".param trim=9 code=6554 ")
     session = FakeSession(linear_steps())
     column_trim.ColumnTrim(session).charges(24, 16, 27)
-    assert session.decks[0][1].startswith(".param trim=24 trim_prev=16 nidle=600 npk=6 ")
+    assert session.decks[0][1].startswith(".param trim=24 trim_prev=16 nidle=300 npk=6 ")

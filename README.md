@@ -195,8 +195,27 @@ which their `pydeps` step installs with pip where it is missing; `make datasheet
 The column holds sixteen pixels and one periphery, at the pixel 0 end (`analog/obels_column.sp`).
 The pixel keeps the channel's CTIA, level shifter and packet source; its S/H drives a row-select
 pass gate onto the column's read line, and its logic slice runs its own accumulator. The
-periphery holds the shared trim: IREF's input, `trim_dac` and M1's reference diode on VGS1, with
-`ctia_bias` and the read line's sink.
+periphery holds the shared trim: IREF's input, `trim_dac` and M1's reference diode on VGS1 (60
+times an M1, so that the noise it gives every pixel alike stays under a tenth of a pixel's own),
+with `ctia_bias` and the read line's sink.
+
+Both are drawn as tiles that abut: `pixel` (`layout/pixel_cell.py`, 97.0 x 69.6 um, 6,751 um2,
+at a pitch of 69.6 um along the column) and `periphery` (`layout/periphery_cell.py`, 147.3 x
+202.7 um, 29,861 um2); `layout/column_cell.py` abuts sixteen pixels on the periphery into the
+drawn column, 147.3 x 1316.3 um (193,928 um2, 12,120 um2 a pixel with its sixteenth of the
+periphery, the pixel's logic aside), against 16,679 um2 for the single channel's six cells. The
+pixel's logic slice, a standard-cell block beside the tile, is not hardened yet: the single
+channel's accumulator alone routed to 2,656 um2 of cells, and the slice adds its two 16-bit code
+registers and the row token, so a pixel takes the tile's 6,751 um2 and at least that much more. The
+shared lines run along the column on Metal3 (READ, VDDM and VREF 2 um, the bias and control
+lines 1 um) and Metal4 (VDDA and VSS, 4 um); PULSE, ROW, IN and VOUT leave each tile at its
+right edge. Each tile and the drawn column pass DRC and LVS (`signoff/pixel.toml`,
+`signoff/periphery.toml`, `signoff/column_layout.toml`), and every column bench simulates the
+tiles' extracted netlists.
+
+![pixel tile](docs/layout_pixel.png) ![periphery](docs/layout_periphery.png)
+
+![drawn column, periphery at the left](docs/layout_column.png)
 
 ```
             periphery                                  pixel k (k = 0 .. 15)
@@ -207,7 +226,7 @@ periphery holds the shared trim: IREF's input, `trim_dac` and M1's reference dio
   | reference   | VDDM (M1 sources only)    |  +--v-----------+              +------v------+
   |   diode     |---------------------------+--| packet_path  | IN +------+  | row driver  |
   +-------------+                           |  | M1 M2 M3 C_D |--->| ctia |  +--+-------+--+
-  +-------------+ NBIAS NCAS PCAS PBIAS     |  +--------------+    |  Cf  |     | SEL   | SELB
+  +-------------+ NBIAS NCAS PCAS           |  +--------------+    |  Cf  |     | SEL   | SELB
   | ctia_bias   |---------------------------+--------------------->|      |  +--v-------v--+
   +-------------+ VREF (and VB)             |                      +--+---+  | S/H, follower|
   +-------------+                           |                   VOUT  +----->|  pass gate   |
@@ -258,15 +277,15 @@ and the row token. To read the rows, raise ROW_IN with ROW_STEP for one edge, wh
 pixel 0, and step ROW_STEP once a row; the column's benches use rows of 0.5 us. Read a row in
 its last 100 ns, and keep RST and SAMPLE still while rows are read out, since sixteen outputs
 or S/Hs switching at once move the shared bias lines. After a change of TRIM, wait at least
-60 us before a packet is read: VGS1 carries sixteen M1 gates and settles with a time constant
-of up to 7.3 us. VDDM is the quiet rail of the reference and the M1s: connect it to the analog
+30 us before a packet is read: VGS1 carries sixteen M1 gates and the reference diode, and
+settles with a time constant of up to 3.2 us. VDDM is the quiet rail of the reference and the M1s: connect it to the analog
 supply at the pad, apart from VDDA, since no CTIA or shifter current may flow in it.
 
 | port | level | function |
 |---|---|---|
 | VDDA, VDDM | 3.0 to 3.6 V | analog supply; quiet source rail of the reference and the M1s |
 | VDDL, VSS | 1.08 to 1.32 V, 0 V | logic supply, ground |
-| VREF, IREF | 1.0 V, 1.0 uA in | as in the single channel |
+| VREF, IREF | 1.0 V, 6.0 uA in | reference level; the trim's reference current, six times the single channel's |
 | CLK, RST_N, CLR_N, SHIFT, LOAD, CODE15 to CODE0, ROW_STEP, ROW_IN | VDDL | clock, accumulator restart, clear, code chain, row token |
 | TRIM4 to TRIM0, RST, SAMPLE, SAMPLEB | VDDA | shared trim, integrator reset, S/H control |
 | IN0 to IN15, VOUT0 to VOUT15 | | each pixel's detector input and integrator output |
@@ -294,12 +313,14 @@ supply at the pad, apart from VDDA, since no CTIA or shifter current may flow in
 ## Files
 
 `analog/` holds one SPICE subcircuit a block (`obels_channel.sp` is the channel's top,
-`obels_column.sp` the column's, with `pixel.sp` and the column's line estimates in
-`column_lines.sp`), `rtl/` the accumulator, the column's logic and their benches (`rtl/tb/`),
+`obels_column.sp` the column's and the drawn column's netlist `column_array`, with `pixel.sp`,
+`periphery.sp` and the column's line resistances in `column_lines.sp`), `rtl/` the accumulator, the column's logic and their benches (`rtl/tb/`),
 `flow/` the accumulator's OpenROAD flow script and configuration,
 `benches/` the ngspice decks, `layout/` the drawing script (with one module for each of the CTIA,
-its bias and the S/H) and the finger merge,
+its bias and the S/H, the column's blocks, the two tiles and the column) and the finger merge,
 `obels/` the Python measurement scripts and the trim search, `tests/` their unit tests and the
 planted faults, `signoff/` the configurations (the channel, the column, one for each drawn
-cell, and their shared corners) and the pending list, and `docs/` the design review, the design notes and a
-picture of each drawn cell (written by `layout/draw_core.py build/gds docs`).
+cell and tile, the drawn column, and their shared corners) and the pending list, and `docs/`
+the design review, the design notes and a picture of each of the six drawn cells, the two tiles
+and the column (written by `layout/draw_core.py build/gds docs`, `layout/pixel_cell.py`,
+`layout/periphery_cell.py` and `layout/column_cell.py` with the same arguments).

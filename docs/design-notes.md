@@ -6,7 +6,7 @@ Each design failure met while building the channel, with its cause and fix.
 
 - **Loop too slow on the budgeted current.** With six NBIAS units (6 uA at tt) the loop crossed unity at 3.5 MHz at ss, -20 C and 3.7 MHz at tt. The output sees the 0.3 pF load plus Cf in series with the detector and the input (about 0.17 pF), and beta is 0.157, so about 80 uS of input gm is needed for 4 MHz. Wider input devices gained little because the pair is already near 25/V. The tail now has eight units (7.8 uA at tt), which gives 4.26 MHz at ss and 4.72 MHz at ff.
 - **Little room below VREF at ff, 85 C.** With L = 1 um cascodes and an NCAS stack of 0.5/10 um devices, the slope fell by 1% at 0.27 V below VREF at ff, 85 C, because the cascodes needed about 0.13 V there. The cascodes are now 40/2 um, which adds about 6 dB of gain, and the stack uses 8 um devices. Lowering NCAS further buys room but costs gain, since the input pair's drains fall with it (62 dB at ff, -20 C with 7 um devices). The room is then 0.31 V at ff, 85 C, and the gain is at least 71 dB at all five corner and temperature points run.
-- **Reset pedestal.** With a 0.6 um PMOS in the reset switch, VOUT jumped by +1.8 mV at tt when RST opened, since the NMOS charge into IN was not cancelled. A 1.25 um PMOS gives +0.03 mV at tt, -0.27 mV at ss and +0.41 mV at ff.
+- **Reset pedestal.** With a 0.6 um PMOS in the reset switch, VOUT jumped by +1.8 mV at tt when RST opened, since the NMOS charge into IN was not cancelled. A 1.25 um PMOS gives +0.03 mV at tt, -0.27 mV at ss and +0.41 mV at ff. The PMOS has since become an NMOS charge dummy (Reset release, below).
 - **Core started without its start-up.** With the start-up devices removed, the 1 us supply ramp coupled 8% of VDDA into the core's NMOS gate line through the Cgd of the K devices, and the core ran within 2 us. The zero state could not be reached, so a bench could not have seen a missing start-up. About 0.6 pF of PMOS accumulation capacitance now decouples that line. Without the start-up the core then stays dead after both ramps at tt and ss. At ff, 85 C, leakage still starts it within 1 ms.
 - **Start-up that read a dead core as running.** The first detector compared a small PMOS mirror with the leakage of an off NMOS. A dead core still carries a creeping current that the PMOS mirror passes, so the detector read high and disabled the injector. The detector now compares 0.015 of the PMOS current with 0.04 of the NMOS diode current. At low current the K devices draw eight times the diode current, so the pull-up wins only while the core is off. About 5 nA stays in the pull-up once running.
 - **Start-up stalled at ss, -20 C, 3.6 V.** The detector's node rose only with the creeping current, so the injector fired 17 us after the 1 us ramp, and the regenerative turn-on then stopped with 'timestep too small'. A 1/2 um PMOS from VDDA to that node now lifts it during the ramp. The core reaches 90% of its current within 0.9 us at every corner run, and the transient completes.
@@ -439,6 +439,123 @@ CTIA's swing at ss 1.55 V (1.71 V, the mirror's larger Vdsat), its gain 77.2 to 
 phase margin 83.2 to 83.6 deg, the model's match +0.12 to +1.14 mV, and the analog power
 48.5 uW (45.4 uW, the ninth tail unit).
 
+## Reset release
+
+`benches/release.sp` opens RST on the whole channel (six cells extracted, code 0, no S/H
+window near the opening) twice: under 20 nA, where VOUT 0.4 us after the opening is read
+against the ramp drawn back to the opening (its slope from 0.4 to 2.4 us), and in the dark,
+where VOUT 0.4 us after the opening against VOUT in reset is the switch's charge alone
+(0.1 fC is 0.5 mV on 200 fF). The difference of the two is the ramp's lag. Every release
+figure below is from `signoff sim` of that bench (or of its first copy, which read the same) at
+the corner named, on `signoff/obels.toml` or a copy of it with the CTIA's netlist as stated
+("schematic": the CTIA alone back on its schematic, the other five cells extracted; the runs
+of single devices used scratch copies of the netlists). The bench takes 21, 28 and 17
+CPU-seconds at tt, ss and ff in one thread (`/usr/bin/time`), and carries the row
+`reset_release`.
+
+**The finding reproduced.** A copy of `channel` with one more read gives VOUT +2.36 mV above
+the ramp of part (a) 0.4 us after the residue run's opening (tt, extracted), as found at review.
+
+**Cause, by runs** (dark opening, mV at VOUT; the old switch: NMOS 0.3/0.45 um, PMOS 1.25/0.4 um):
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| old CTIA extracted, under 20 nA / dark | +0.88 / +1.28 | +0.36 / +0.71 | +1.58 / +2.03 |
+| old CTIA schematic, under 20 nA / dark | -0.41 / -0.02 | -0.65 / -0.30 | -0.09 / +0.36 |
+| schematic, NMOS alone (PMOS removed) | +3.56 | | |
+| schematic, PMOS alone (NMOS gate on VSS) | -5.03 | | |
+| schematic, PMOS 0.3 um wide at L = 0.4, 1, 2 and 3 um | +2.64, all four | | |
+| schematic, RSTB an exact complement of RST (no inverter delay) | -0.08 | | |
+| schematic, 20 fF more on RSTB (0.46 ns later) | -0.02 | | |
+| extracted, the reset's four devices back at `pre_layout=1` | -0.32 | | |
+| extracted, IN's couplings to RST and RSTB removed | +1.58 | | |
+| extracted, both | -0.02 | | |
+
+- **NMOS against PMOS.** The PMOS holds no channel charge: at 1.0 V of source and 3.3 V of well
+  its gate at 0 V gives it 1 V of drive against 2.3 V of body bias, and a DC check in plain
+  ngspice gives 0.4 nS at tt (8.5 nS at ff) against 144 uS for the NMOS. Its length changes
+  nothing; it cancelled the NMOS's channel charge by its overlap and fringe capacitance alone.
+  On the schematic that balance held at tt (-0.02 mV) but not over corners (-0.30 to +0.36 mV):
+  the NMOS's charge follows VDDA - VREF - Vt, the PMOS's overlap follows VDDA.
+- **RSTB's edge.** The inverter's delay (0.1 ns) and slope move the release by at most 0.06 mV.
+- **The drawn devices and wires.** The drawing adds +1.30 mV at tt: +1.60 mV from the kit's
+  model of extracted devices (`pre_layout=0` shortens the overlap by 10 nm and drops the gate
+  fringe, expecting the extraction to add them; Magic adds neither), which takes more from the
+  four-times-wider PMOS than from the NMOS, and -0.30 mV from RSTB coupling 49 aF into IN
+  against RST's 30 aF. The schematic kept its balance at tt: the +1.10 mV read at review with
+  the CTIA on its schematic is about the S/H window below (+1.5 mV) less the ramp lag (0.4 mV).
+- **The channel's schedule.** The residue run's last S/H window before the opening ends 0.3 us
+  before it (tvres to trel). The follower's turn-off pulls NBIAS down 3.3 mV, the CTIA's offset
+  follows (IN is 0.57 mV low at the opening), and IN's recovery after the opening lands on Cf:
+  the release bench with that window added reads +2.55 mV against +0.88 mV (tt, old CTIA
+  extracted). `channel` and `channel_max_rate` with the window ending 1.3 us before the opening
+  (tvres = treset + 0.9 us, copies of the two decks, new CTIA) read the residue error 1.35 to
+  1.58 mV lower (table below). The benches are unchanged here.
+- **Ramp lag.** Under 20 nA VOUT lags the ramp by 0.35 to 0.46 mV with every switch tried: the
+  CTIA's finite gain-bandwidth on a ramp, proportional to the photocurrent, not a charge.
+
+**Fix.** The PMOS became an NMOS charge dummy: the switch XMRN 0.6/0.45 um (IN on one strip),
+the dummy XMRD 0.3/0.55 um with source and drain on IN and its gate on RSTB; the inverter is
+unchanged. Both are NMOS with the same gate swing, so the charge the dummy takes back tracks the
+switch's over process, supply and temperature, and their overlaps (0.6 um of edge on IN each)
+cancel whatever the model takes off them. Attempts on the way:
+
+1. Dummy 0.3/0.45 um, half the switch: +0.40, +0.69 and +1.05 mV at ss, tt and ff (schematic;
+   `pre_layout=0` moves it by 0.06 mV at most). The switch puts about 0.6 of its channel charge
+   into IN, whose side holds the 1 pF detector, as the dummy's length that cancels it shows.
+   Lengthening the dummy moves the release by -0.37 mV per 0.05 um; at 0.55 um it is -0.07,
+   -0.04 and +0.04 mV at ss, tt and ff.
+2. The switch as two 0.3 um fingers with IN on the middle strip, so that IN's strip sees RST on
+   both sides as the dummy's strips see RSTB: at 0.49/0.45 um it read -0.01, -0.21 and +0.31 mV
+   on the schematic at tt, ss and ff, and +0.62, +0.32 and +1.05 mV extracted with IN's
+   couplings to RST and RSTB drawn equal, since the kit scales the gate fringe by 1/ng and a
+   two-finger switch and a one-finger dummy lose different amounts at `pre_layout=0`. Not kept.
+3. The first drawing of attempt 1 read -0.55 mV (dark, tt, extracted): the dummy's two IN strips
+   flank RSTB's gate and coupled 73 aF into IN against RST's 43 aF. A RST poly fin under the IN
+   bar and the switch's IN strip run 0.3 um down beside RST's poly bring them to 74 and 73 aF.
+   The outline and the ports are unchanged.
+4. Shrinking the inverter's n-well to XMIP left the VDDA tap 0.3 um inside it (NW.e1, 0.62 um in
+   thick oxide): the well now reaches 16.65 um, 0.65 um from the dummy.
+
+| release after the fix | tt | ss | ff |
+|---|---|---|---|
+| extracted, under 20 nA (mV) | -0.45 | -0.41 | -0.47 |
+| extracted, dark (mV) | -0.05 | -0.06 | -0.01 |
+| extracted, release charge (fC) | -0.010 | -0.012 | -0.002 |
+| schematic, under 20 nA (mV) | -0.43 | -0.42 | -0.42 |
+| schematic, dark (mV) | -0.04 | -0.07 | +0.04 |
+
+Under 20 nA the figure is the lag; the charge is within 0.015 fC at every corner. The row adds
+about 66 CPU-seconds to CI. `signoff run signoff/ctia.toml` passes (DRC, LVS, DC gain 77.2 to
+81.4 dB).
+
+**Residue.** `signoff sim signoff/obels.toml channel channel_max_rate --corner tt,ss,ff`, six
+cells extracted:
+
+| residue error (mV) | tt | ss | ff |
+|---|---|---|---|
+| `residue` (20 nA), before (CI, e63f09b) / after | +2.09 / +0.76 | +1.42 / +0.63 | +2.81 / +0.49 |
+| `residue_max_rate` (50 nA), before (CI, e63f09b) / after | -0.66 / -1.99 | -1.22 / -2.01 | +0.01 / -2.35 |
+| 20 nA, S/H window ending 1.3 us before the opening | -0.80 | -0.75 | -0.85 |
+| 50 nA, S/H window ending 1.3 us before the opening | -3.57 | -3.42 | -3.71 |
+
+**Residue sweep** (`make residue-sweep`, run as `make -o rtl -o extracted residue-sweep
+RESIDUE_JOBS=2`, six cells extracted, codes matched to the background, 2,833 CPU-seconds for
+the twelve runs: 765, 1,297 and 777 at tt, ss and ff):
+
+| residue error (mV) | 5 nA | 20 nA | 35 nA | 50 nA |
+|---|---|---|---|---|
+| tt | +1.46 | +0.66 | -0.36 | -1.99 |
+| ss | +1.27 | +0.55 | -0.45 | -2.01 |
+| ff | +1.29 | +0.39 | -0.66 | -2.35 |
+
+Every point is within the 3.75 mV design target. The error still runs from about +1.4 mV at 5 nA
+to -2.0 to -2.35 mV at 50 nA: the background term, about -3.3 to -3.6 mV from 5 to 50 nA, now
+sits on the S/H window's +1.35 to +1.6 mV instead of the release. With that window moved (the
+last two rows of the residue table), the 50 nA error reads -3.42 to -3.71 mV, still inside
+3.75 mV but with 0.04 mV to spare at ff, so the levers of the background term (the
+architecture's "Beyond the specification", step 4) were not tried.
+
 ## Output noise
 
 The estimate adds in root-sum-square the CTIA's `.noise` at VOUT from 12.5 kHz to 1 GHz, the
@@ -690,6 +807,63 @@ figures are within 50 mV +-3%.
   VGS1 to 0.05 V and made it settle faster, not slower. The planted fault is the shifters fed
   from VDDM instead: 0.064 to 0.083% at tt, ss and ff.
 
+### Pixel tile
+
+`layout/pixel_cell.py` draws the column's pixel as one tile, `pixel`, from the drawn cells as
+instances: the CTIA (`ctia_cell.draw`), two level shifters (`draw_core.level_shifter`, the packet
+path's and the row select's driver), the packet source (`layout/packet_source_cell.py`) and the
+S/H with its row select (`layout/sample_hold_select_cell.py`), wired by straight tracks of its
+own. `$PYTHON_EXE layout/pixel_cell.py build/gds` writes `packet_source`, `sample_hold_select`
+and `pixel` with their `.wells` files; `pixel_cell.lines()` gives the pitch and each shared
+line's x, width and metal for the column's assembly.
+
+- **Floorplan.** The shared lines run bottom to top at the left: twelve on Metal3 (READ, VDDM
+  and VREF 2 um, the others 1 um, 0.6 um apart, the switching ones furthest from the cells), VSS
+  and VDDA 4 um of Metal4 over the cells' left edge. The bottom band holds the row driver
+  beside the bus and the S/H mirrored, its select facing the driver, so SEL, SELB and READ are
+  short. Above five Metal2 tracks (VDDL, SAMPLE, SAMPLEB, NBIAS, RST) stands the CTIA, and right
+  of it the packet source, mirrored so that its switches are at the far end, under the Metal5
+  track that takes IN from Cf's bottom plate to the edge. The packet path's shifter sits under
+  the source. PULSE, ROW, IN and VOUT leave at the right edge, where the logic stands. The CTIA
+  is placed by its outline, its port labels and its MIM: a redrawn reset that keeps them needs
+  no change here, as long as the column below RST's label and the CTIA's Metal3 stay free.
+- **Pitch.** 69.6 um: the S/H band (18.2 um), the track band (3 um), the CTIA (46.4 um) and
+  1 um at each edge; the shifters and the source sit beside the CTIA, within its height. The
+  tile is 97.0 x 69.6 um (6,751 um2, x from 0.5 to 97.5 um). Three tiles abutted pass DRC (a
+  scratch run of KLayout's deck through `signoff run --only drc`).
+- **Packet source.** M1's eight units as eight rows of one 20 um gate, run up and back so that
+  each row's end strip meets the next row's, between two dummy rows on VDDM, 26.7 x 16.0 um;
+  M2, M3 and C_D as in the subtractor.
+- **S/H with row select.** The channel's S/H as drawn, less its load's second finger, whose first
+  finger stays as the 0.5 uA trickle at 1 um; the 10 um select pass gate as four 2.5 um fingers
+  (`ng=4` in `analog/sample_hold_select.sp`) at the right, on tracks of its own, 55.6 x 18.2 um.
+- **IN.** Cf's plate to the switches and the edge on Metal5, about 33 um over the source's quiet
+  rows, with a VREF plate on Metal4 under its end past the PH and PHB risers. Extracted (`signoff
+  extract signoff/pixel.toml pixel`, merged) with the CTIA as first placed: IN's total 22.65 fF
+  against 18.05 fF in the CTIA alone; to the switching nets PH 0.004, PHB 0.012, RST 0.030 and
+  RSTB 0.047 fF, and none to SAMPLE, SAMPLEB, SEL, SELB, READ, PULSE or ROW. IN to VOUT is 1.73
+  fF (1.53 fF in the CTIA alone). Most of the added 4.6 fF is the Metal5 track to VSS, VREF, VDDM
+  and VGS1. With the balanced reset (section Reset release) and the tracks as kept (`make
+  extracted`, build/extracted/pixel.merged.spice): IN's total 22.76 fF; PH 3.6, PHB 12.2, RST
+  73.7 and RSTB 71.4 aF, none to SAMPLE, SAMPLEB, SEL, SELB, READ, PULSE or ROW; VOUT 1.65 fF.
+- **Step row.** `benches/pixel_step.sp`: the extracted tile with the periphery's cells on their
+  schematics (IREF 6 uA, code 16, the 60:1 reference, the read line's sink), PULSE through the
+  column's kit buffer at the channel step bench's timing (four groups of four packets). `signoff
+  sim signoff/pixel.toml pixel_step`: 49.54, 45.06 and 54.92 mV at tt, ss and ff (the read line
+  48.99, 44.57, 54.26 mV), 20.6, 18.6 and 20.0 CPU-s (ngspice alone on the run's deck,
+  `/usr/bin/time`, two at a time). `signoff run signoff/pixel.toml` passed DRC, LVS, extraction and
+  the row.
+
+Failures met drawing it (cause and fix):
+
+- **Via1 on the shifters' outputs.** Vias on PH, PHB, SEL and SELB without a Metal1 pad: the
+  shifter's 0.16 um output lines cannot enclose a via (V1.c1). Each via has its pad.
+- **VDDA shorted to SAMPLEB.** The stack from the VDDA strap to the S/H's rail left a Metal2 pad
+  on the SAMPLEB track under the CTIA (LVS: ports VDDA and SAMPLEB shorted). The five tracks
+  moved up 2.2 um, clear of the stack.
+- **Pins above Metal2.** `draw_core.port` knows pin layers up to Metal2; the tile labels its
+  Metal3 to Metal5 ports and lines on their own pin layers.
+
 ## CI time
 
 `signoff run signoff/obels.toml` with the core drawn took 29.3 minutes on 8 cores and 9,985
@@ -816,3 +990,147 @@ CPU-seconds on 8 cores, with SIGNOFF PASS on all four configurations and all fou
 caught. In the same clone `make model` then ran in 13.7 minutes (it installed matplotlib, which
 that machine lacked) and printed the same three `residue_match_mv` and the same frame as the
 committed datasheet; `make datasheet` rewrote `docs/datasheet.md` with every figure unchanged.
+
+## Periphery and drawn column
+
+The periphery is one tile, 147.3 x 202.7 um (29,861 um2): the reference diode (60 fingers a
+level) and the DAC side by side, the read sink over the DAC, the CTIA bias above them, and a
+channel of Metal5 tracks on top from which each shared line leaves at the pixel tile's x on the
+tile's metal. Cells reach their tracks on TopMetal1 risers, which no cell and no line uses. The
+column abuts sixteen tiles at the 69.6 um pitch on it: 147.3 x 1316.3 um. Runs: `signoff run
+signoff/periphery.toml` and `signoff run signoff/column_layout.toml`, both SIGNOFF PASS.
+
+- **Well ties too far in the reference diode.** With 120 rows of 20 um gates and a tap row at
+  each end only, 86 places in the middle rows sat more than 20 um from an n-well tie (LU.a);
+  ties at the sides cannot help, since a row's middle strip is 41 um from either end. An ntap
+  row now splits each block into groups of at most 30 rows; the poly columns stop at each tap
+  row, and their contact bars reach VGS1 through a Metal2 spine, since the lower block's left
+  strip is VDDM.
+- **Sink's well tap too close to the well's edge.** An ntap under thick gate oxide needs 0.62 um
+  of n-well around it (NW.e1); the well was widened.
+- **Trim pads and via arrays.** The trim bits' Metal2 pads (0.058 um2) were under the minimum
+  area (M2.d), and the lines' 4 x 4 via arrays at 0.22 um spacing broke Vn.b1 (0.29 um in an
+  array over three by three). The pads are now 0.38 x 0.51 um, clear of the bit's fan-out track
+  below and the switch's drain above, and every array is at a 0.48 um pitch.
+- **Riser pad under its cuts.** The supplies' risers take four cuts a level; their 0.62 um
+  Metal5 pad did not reach over the 0.77 um array (M5.c1). The pad now grows with the array.
+- **A range bench that read backwards.** The first `periphery_range` run stopped on its own
+  check (code 16 outside 0.5 to 1.5): its sense source measured M1's current as negative. The
+  source now points along the current; at tt, 27 C codes 0, 16 and 31 give 0.773, 1.0015 and
+  1.216 x IREF/60.
+- **No operating point for the whole drawn column.** A first row on the drawn column read the
+  sixteen sources' current into VREF at rest. Magic's netlist of the column (2,946 fingers)
+  failed gmin and source stepping, fell back to a transient start after 90 to 250 CPU-s a
+  corner, with and without node sets, and read 0.70 x IREF/60 instead of 1.0. It is dropped;
+  the column's configuration instead measures the read line's load on the unpowered column by
+  one small-signal point (15 CPU-s a corner): 0.411, 0.413 and 0.410 pF at tt, ss and ff, under
+  the 1 pF that the S/H follower was sized for.
+
+Times on one core for the drawn column (`signoff run signoff/column_layout.toml --only CHECK -j
+1`): DRC 42 s wall (41 CPU-s), LVS 14 s (14 CPU-s), extraction 12 s (12 CPU-s); the whole run
+takes 34 s of wall time and 64 CPU-s on two cores. `periphery_range` takes about 16 CPU-s a run,
+47 CPU-s a corner at its three temperatures, most of it the model library's load.
+
+Line resistance by hand, from the drawn widths at the kit's high sheet resistance (Metal3 to
+Metal5 0.103 Ohm/sq, 0.088 typical; TopMetal1 0.021; 9 Ohm a via cut, 2.2 Ohm a TopVia1):
+- VDDM, 2 um of Metal3, 3.58 Ohm a pitch. The sixteen sources' 0.1 uA each drop 5.7 uV at pixel
+  0 and 48.7 uV at pixel 15, a spread near 43 uV: 0.007% of a packet at M1's gm/I near 1.6/V.
+  The diode's 6 uA passes its riser (two TopVia1 cuts, four cuts a via level), about 14 Ohm, so
+  its source sits about 80 uV under the sources' tap: every M1 runs about 0.013% above the
+  60:1 ratio, alike over the column, and the trim takes it up.
+- VGS1, 1 um of Metal3, 7.17 Ohm a pitch, 115 Ohm along the column and about 40 Ohm more from
+  the diode through the periphery. Sixteen M1 gates (120 um2 each at 4.97 fF/um2, the hv PMOS
+  oxide) and 41 fF of wiring a pitch make about 10.2 pF, so the far pixel follows the periphery
+  within about 1 ns: the line is one node for the trim's settling and for the crosstalk of D's
+  edges.
+- The read line, 2 um of Metal3, 3.58 Ohm a pitch, about 60 Ohm from the far pixel to the pin.
+  With its 0.41 pF that is about 25 ps against the 0.5 us row; the selected follower's output
+  resistance sets the read's settling.
+- VDDA and VSS, 4 um of Metal4, 1.79 Ohm a pitch: about 10 uA a pixel drops 2.4 mV on each at
+  pixel 15.
+
+The simulated column (`obels_column`) keeps one resistor a pitch on VDDA, VSS, VDDM, VREF and the
+read line with these values, and no longer adds a wire estimate on VGS1, NBIAS and the read line:
+the drawn tiles' extraction holds the lines. The column of packet sources, which holds no tile,
+still adds 28 fF a pitch, the drawn column's NBIAS wiring beyond its cells' own (VGS1 19.5 fF,
+the read line 14.2 fF).
+
+## Noise common to the column
+
+VGS1 carries the reference diode's and the DAC's noise to every M1 of the column alike; an array
+of columns shows it as stripes. `benches/column_noise.sp` holds the DAC at code 16, the
+reference, VGS1 with sixteen packet sources on it (pixels 0 and 15 each send their M1's current
+into a VB sense of their own, 1 V per A) and one pixel's CTIA with its 1 pF detector. Three
+`.noise` runs (Sparse: KLU has no `.noise` in ngspice 45): VOUT from 100 Hz, M1a's current S_a,
+and the difference of M1a's and M1b's, S_(a-b). `obels/column_noise.py` takes S_common = S_a -
+S_(a-b)/2 and weights it, and S_a, by the residue run's pulse train as `obels/noise.py` weights
+the packets' term, over 100 Hz (a frame's reference window is up to 10 ms away) to 1 GHz; a
+pixel's whole noise over that band is the CTIA's `.noise` with the reset's and the S/H's kT/C and
+the weighted S_a. Row `column_common_noise` of `signoff/column.toml`: the common part at most 10%
+of the pixel's whole, rms. The bench takes about 20 CPU-seconds a corner.
+
+| design | tt | ss | ff | run |
+|---|---|---|---|---|
+| diode 10:1 at IREF 1 uA, as the column was first built | 18.5% (211 of 1,141 uV) | 19.3% | 17.3% | attempt 1, a scratch copy of the bench holding the earlier reference |
+| diode 60:1 at IREF 6 uA | 6.4% (72 of 1,124 uV) | 6.7% | 6.0% | kept |
+
+Both from `signoff sim` of the bench at tt, ss and ff, with the DAC and the CTIA extracted and
+the packet sources and reference on their schematics; the kept design on the drawn blocks reads
+6.41, 6.72 and 6.02% (`signoff sim signoff/column.toml column_noise --corner tt,ss,ff`). The
+first design read 0.18 to 0.19, near the plan's 0.22. Six times the diode's width at six times
+its current raise the diode's gm and the DAC's current six times, while the DAC's noise current
+grows about sqrt(6) times (its units move from near weak inversion toward strong, so its gm/I
+falls): the common density at an M1 falls about six times and the ratio about sqrt(6). The
+periphery draws 5 uA more (16.5 uW at 3.3 V, 1.0 uW a pixel). VGS1's time constant after an MSB
+change fell from 5.8 to 7.3 us to 2.4 to 3.0 us on the schematic sources and 2.6 to 3.2 us on the
+drawn ones (`column_vgs1_settle`): the diode's own gate area grew with it, so the line is only
+about 2.4 times faster. The column trim now waits 300 clocks (30 us), seven of the row's 4.28 us.
+
+## The column on its drawn tiles
+
+`signoff/column.toml` now lists the two tiles, `pixel` and `periphery`, for the benches that
+hold whole pixels or the periphery, beside the drawn block cells for the benches of the column of
+packet sources (sixteen packet paths on the shared DAC and reference) and the reference
+channel's S/H; a bench takes only the cells that it instantiates. Every cell is extracted
+(`make extracted`); the kit's buffer that stands for a pixel's logic is its SPICE netlist. The
+per-pitch wire estimates on VGS1, NBIAS and the read line are gone from the netlists that hold
+tiles, whose extraction carries the lines.
+
+Against the schematic column, first run on the tiles at tt (`signoff sim signoff/column.toml
+... --corner tt`):
+
+- **NBIAS kicked by its neighbours.** The tile ran NBIAS's Metal2 track under the CTIA between
+  SAMPLEB's and RST's: 6.6 and 4.3 fF a tile. Sixteen tiles moved the column's NBIAS by +59 mV
+  when SAMPLE fell and -47 mV when it rose, recovering over about 4 us; the reads drifted 3.4 mV
+  over a readout, the read gain match read 0.53% and the row settle 0.204 mV. NBIAS's track now
+  lies at the band's edge with VDDL between it and the switching tracks (0.8 fF to SAMPLEB, none
+  to RST): gain match 0.327%, settle 0.30 mV (attempt 1).
+- **The read line's first step into PBIAS.** Between readouts no row is selected and the sink
+  holds the read line at 0 V, so the first row of a readout lifts it by about 1 V. With sixteen
+  tiles and the periphery the read line met PBIAS, the sink's mirror line, through 3.7 fF (1.4
+  fF in the periphery's track channel, 0.14 fF a tile where the read line's tap crosses the
+  column's lines); PBIAS's kick changed the read current and recovered with a time constant near
+  0.7 us, so the first rows of each readout drifted in their last 100 ns (0.30, 0.14, 0.07,
+  0.04 mV for rows 0 to 3). Runs with one tile at a time on its schematic gave 0.198 mV (pixel
+  extracted alone) and 0.188 mV (periphery extracted alone), against 0.036 mV with both on their
+  schematics. An ideal 100 pF from PBIAS to VDDA in a copy of the bench cut the settle to 0.046
+  mV but raised the gain match to 0.40%: the kick had shifted the two readouts' offsets
+  differently and hidden part of the gain difference. The read line's track now runs last in
+  the periphery's channel, above every other riser's end (0.23 fF to PBIAS): gain match 0.251%,
+  settle 0.185 mV (attempt 2). No device of the CTIA takes PBIAS, so the line now stays in the
+  periphery at the sink and no longer crosses the tiles (0.13 fF from the read line to PBIAS in
+  all): settle 0.074 mV, with rows 1 to 15 at most 0.012 mV, and gain match 0.351%
+  (attempt 3, kept).
+- **Read gain.** The column pixel's read gain is 0.15% higher on the tiles than on the schematic
+  (0.9971 to 0.9977 against 0.9957 to 0.9961 at tt, the same rise and fall over the sixteen
+  pixels), while the single channel's S/H reads 0.9942 on both; a static sweep of the schematic
+  read path gives 0.9892 at select widths of 10, 20 and 40 um alike (0.9898 for the channel's
+  S/H), so the select's resistance is not the cause. The 0.15% comes from the drawn S/H with its
+  select; what in it was not traced. The rows `column_read_gain` and `column_read_settle` stay
+  pending with these figures.
+- **What stayed.** The trimmed step of every pixel reads 49.99 to 50.12 mV at -20, 27 and 85 C
+  (codes 17, 24 and 10 at tt, ss and ff; 16, 23 and 9 on the schematic with IREF 1 uA), the
+  spread 0.13 to 0.16% (3 samples), crosstalk at most 0.010%, the column pixel's residue +1.00
+  to +1.22 mV and its read-line residue -0.63 to -1.07 mV, a pixel's power 35.4 uW at tt with
+  the periphery's sixteenth (33.3 uW before; the reference's 5 uA more is 1.0 uW of it). All
+  from `signoff sim signoff/column.toml` of the benches at tt, ss and ff on the tiles.

@@ -61,3 +61,14 @@ of results and in the design notes.
 | R4-6 | the residue error grows about with the square of the background, past +-5 mV at the top rate | high | the cause removed as in R4-2; row `residue_max_rate` at 50 nA with code 32768 | `residue_max_rate` at tt, ss and ff on the extracted core | met: -0.66, -1.22 and +0.01 mV at tt, ss and ff with all six cells extracted (commit e63f09b; -3.35, -3.42 and -2.42 mV with three) |
 | R4-7 | the noise bench's gm of M1 at ss was suspect | medium | the finite difference is removed: the packets' term comes from `.noise` of M1's drain current weighted by the pulse train (`obels/noise.py`), checked once by a seeded transient | `noise` at tt, ss and ff; `make noise-check` (design notes, Output noise) | done: the transient gives 1.02 times the weighting; the stretch row stays unmet (1,058, 973 and 1,155 uV), out of reach |
 | R4-8 | the n-well of M2 and M3 tied to D put a junction on D that no run saw | high | the well is tied to VB, a driven net; its junction (9.8 fF at 1 V by the kit's `ddnwpsub`) no longer moves with IN | the cause run with the junction added on the landed channel (-8.69 mV at 50 nA, tt) in the design notes; LVS of the redrawn subtractor | done |
+
+## Review of the column's drawing, its release and its shared noise
+
+| ID | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| R5-1 | the reset's release charge set the 20 nA residue error and hid the background term at 50 nA | high | the reset's PMOS, which never conducts at VOUT near 1 V, replaced by an NMOS charge dummy on RSTB (switch 0.6/0.45 um, dummy 0.3/0.55 um), and IN's couplings to RST and RSTB made equal in the drawing (74 and 71 aF in the tile); the S/H window that ends 0.3 us before the opening adds +1.35 to +1.6 mV, shown by runs and left as the schedule is | row `reset_release` of `signoff/obels.toml` (VOUT against the ideal ramp 0.4 us after RST opens under 20 nA) at tt, ss and ff on the extracted CTIA; `make residue-sweep` at 5, 20, 35 and 50 nA, tt, ss and ff (design notes, Reset release) | met: -0.09, -0.08 and -0.09 fC (release row, extracted); the sweep within 3.75 mV at every point (+1.46 to -2.35 mV) |
+| R5-2 | the noise that VGS1 carries is common to every pixel of a column | high | the reference diode at 60 times an M1 and IREF at 6 uA | row `column_common_noise` of `signoff/column.toml` | met: 6.4, 6.7 and 6.0% of a pixel's whole noise at tt, ss and ff (18.5 to 19.3% with the first 10:1 reference) |
+| R5-3 | over the 40 us run's band the common noise looks small, but a frame sees it from 100 Hz | high | the common part from two `.noise` runs on a pixel pair (S_common = S_a - S_(a-b)/2), weighted by the pulse train from 100 Hz to 1 GHz (`obels/column_noise.py`, tested); cut at the source, as R5-2 | `benches/column_noise.sp` at tt, ss and ff; `tests/test_column_noise.py` | done (design notes, Noise common to the column) |
+| R5-4 | redrawing IN's neighbourhood alone could not bring the release within 0.1 fC | high | the balance made inside the CTIA, schematic and drawing, with the cause shown first by runs (PMOS against NMOS charge, RSTB's edge, the drawn devices, the S/H window) | as R5-1 | met: the dark opening's charge alone -0.010, -0.012 and -0.002 fC; `residue_max_rate` -1.99, -2.01 and -2.35 mV at tt, ss and ff |
+| R5-5 | CI could not hold the column, the tiles and the new rows in 40 minutes | medium | each new bench timed before its rows were fixed; the column's trim wait cut to 30 us by the faster VGS1; the drawn column's DRC, LVS and extraction (64 CPU-s) run in CI | each bench's CPU-seconds and CI's time on a clean clone in the design notes (Column on its drawn tiles, CI time) | see the design notes, CI time |
+| R5-7 | a 1.2 V row select cannot pass the read line's 0.75 to 2.0 V | high | each pixel's row select driven by a level shifter of its own on VDDA, drawn in the tile; the pixel's logic as a block of the tile's pitch is the next step | LVS of the tile `pixel` with its row-select driver (`signoff/pixel.toml`), and of the whole drawn column (`signoff/column_layout.toml`) | driver drawn and matched; the logic block is not built yet |
