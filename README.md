@@ -36,8 +36,8 @@ All six analog cells are drawn (`layout/draw_core.py` and one module a cell unde
 the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold, and
 every channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
 wiring capacitance. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit e63f09b, and the same
-figures again on a clean clone of a6c8a3a; the last column
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit 571ef30 (the CTIA with
+its balanced reset); the last column
 names the bench that `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt
 (3.3 V, 27 C), ss (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic,
 85 C, best-case passives). signoff labels every row of this configuration "on the schematic",
@@ -48,25 +48,29 @@ well-junctions` runs the S/H's rows with them, and the item is on the pending li
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| whole-channel residue error | +-5 mV | +2.09 mV | +1.42 mV | +2.81 mV | `channel` |
-| residue error at 50 nA, code 32768 (200 packets at 5 MHz), own row | +-5 mV | -0.66 mV | -1.22 mV | +0.01 mV | `channel_max_rate` |
+| whole-channel residue error | +-5 mV | +0.76 mV | +0.63 mV | +0.49 mV | `channel` |
+| residue error at 50 nA, code 32768 (200 packets at 5 MHz), own row | +-5 mV | -1.99 mV | -2.01 mV | -2.35 mV | `channel_max_rate` |
+| reset's release: VOUT against the ideal ramp 0.4 us after RST opens (20 nA), as charge, own row | +-0.1 fC | -0.090 fC | -0.082 fC | -0.093 fC | `release` |
 | analog power at 3.3 V | 80 uW | 48.6 uW | | | `channel` |
-| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 49.74 / 49.71 / 49.68 mV | code 24: 50.35 / 50.32 / 50.29 mV | code 9: 49.68 / 49.68 / 49.66 mV | `step_trimmed` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.30 / 0.28 / 0.27% | | | `step` |
-| packet change 1 to 5 MHz | 0.5% | 0.0036% | 0.0036% | 0.0065% | `rate` |
+| packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 49.76 / 49.73 / 49.70 mV | code 24: 50.37 / 50.34 / 50.31 mV | code 9: 49.70 / 49.70 / 49.67 mV | `step_trimmed` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.32 / 0.30 / 0.28% | | | `step` |
+| packet change 1 to 5 MHz | 0.5% | 0.0040% | 0.0040% | 0.0025% | `rate` |
 | CTIA DC gain | 60 dB | 78.5 dB | 81.4 dB | 77.2 dB | `ctia_loop` |
 | CTIA phase margin | 60 deg | 83.4 deg | 83.1 deg | 83.5 deg | `ctia_loop` |
 | CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `ctia_startup` |
 | CTIA swing above VREF | 1.0 V at ss | | 1.55 V | | `ctia_swing` |
-| output noise, estimate (not met, out of reach) | 700 uV (stretch) | 1058 uV | 974 uV | 1156 uV | `noise` |
-| model residue less transistor residue | +-3 mV | -0.57 mV | -0.81 mV | +0.68 mV | `model` |
+| output noise, estimate (not met, out of reach) | 700 uV (stretch) | 1059 uV | 974 uV | 1158 uV | `noise` |
+| model residue less transistor residue | +-3 mV | -0.50 mV | -0.77 mV | +1.32 mV | `model` |
 | accumulator bench failures, setup / hold slack over the slow and fast corners, routed violations | 0 / 0 ns / 0 ns / 0 | 0 / 4.38 ns / 0.106 ns / 0 | | | `pfm_bench`, `pfm_flow` |
 
 The project's own rows, from its design reviews, are met at every corner: room below VREF at
 least 0.31 V (0.25 V), S/H range error at most 0.26% (1%), S/H gain match at most 0.054%
 (0.3%), SHOUT against VOUT residue within 0.92 mV (2 mV), a read gap of 247 ns (200 ns) and
 VGS1's time constant after an MSB change of TRIM at most 2.39 us (2.85 us, a seventh of the
-trim's 20 us wait).
+trim's 20 us wait). `make residue-sweep` (outside CI, about 2,800 CPU-seconds) gives the residue
+error at 5, 20, 35 and 50 nA with matched codes: +1.46, +0.66, -0.36 and -1.99 mV at tt, +1.27
+to -2.01 mV at ss and +1.29 to -2.35 mV at ff, within the 3.75 mV design target everywhere (design
+notes, Reset release).
 
 Each drawn cell is signed off on its own (`make layout`) with zero DRC errors, an LVS match, and
 one row on the extracted cell at every corner:
@@ -237,34 +241,47 @@ tiles' extracted netlists.
 ### Column results
 
 Rows of `signoff/column.toml` (the project's own), printed by `signoff run` in `.ci/run` on a
-clean clone of commit a6c8a3a. All figures are on the schematic of the column's own cells, with
-the six drawn cells extracted. The trim and spread rows run on the column of packet sources
-with one pixel whole beside it, `column_read` on the whole column.
+clean clone of commit 571ef30. Every figure is on extracted netlists: the two drawn tiles where a
+bench holds whole pixels or the periphery, the drawn blocks where it holds the column of packet
+sources (the trim, spread, crosstalk, settling and noise rows); the kit's buffer that stands for
+a pixel's logic is its SPICE netlist. The trim and spread rows run on the column of packet
+sources with one pixel whole beside it, `column_read` on the whole column. The two read rows
+are not met and stand on the pending list (design notes, The column on its drawn tiles).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| packet step of every pixel after the shared 27 C trim, -20 / 27 / 85 C, lowest and highest | 50 mV +-3% | code 16: 49.68 to 49.75 mV | code 23: 49.65 to 49.73 mV | code 9: 49.64 to 49.72 mV | `column_trim` |
-| pixel-to-pixel packet sigma after each sample's own trim (3 samples of 16 pixels, 27 C) | 0.5% | 0.14 to 0.22% | | | `column_spread` |
-| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.010% | 0.022% | 0.002% | `source_crosstalk` |
-| read gain through the row select against the single channel's S/H | 0.3% | 0.25% | 0.25% | 0.24% | `column_read` |
-| read line's change over a 0.5 us row's last 100 ns | 0.05 mV | 0.028 mV | 0.033 mV | 0.032 mV | `column_read` |
-| residue error of a column pixel (20 nA, code 12452) | +-5 mV | +1.08 mV | +0.54 mV | +2.04 mV | `lone_pixel_residue` |
-| residue on the read line less the residue on VOUT | +-2 mV | -0.86 mV | -1.15 mV | -0.79 mV | `lone_pixel_residue` |
-| VGS1 time constant with sixteen gates, after an MSB change of TRIM | 8.57 us | 6.46 us | 5.84 us | 7.26 us | `column_vgs1_settle` |
-| power a pixel, the periphery shared over 16 | 80 uW | 33.3 uW | | | `lone_pixel_residue` |
+| packet step of every pixel after the shared 27 C trim, -20 / 27 / 85 C, lowest and highest | 50 mV +-3% | code 17: 50.09 to 50.15 mV | code 24: 50.03 to 50.13 mV | code 10: 50.09 to 50.14 mV | `column_trim` |
+| pixel-to-pixel packet sigma after each sample's own trim (3 samples of 16 pixels, 27 C) | 0.5% | 0.13 to 0.16% | | | `column_spread` |
+| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.006% | 0.010% | 0.0001% | `source_crosstalk` |
+| noise common to the column against a pixel's whole noise, 100 Hz to 1 GHz | 10% | 6.4% | 6.7% | 6.0% | `column_noise` |
+| read gain through the row select against the single channel's S/H (not met, pending) | 0.3% | 0.35% | 0.35% | 0.33% | `column_read` |
+| read line's change over a 0.5 us row's last 100 ns (not met, pending) | 0.05 mV | 0.074 mV | 0.12 mV | 0.05 mV | `column_read` |
+| residue error of a column pixel (20 nA, code 12452) | +-5 mV | +0.69 mV | +0.76 mV | +0.64 mV | `lone_pixel_residue` |
+| residue on the read line less the residue on VOUT | +-2 mV | -1.57 mV | -1.95 mV | -1.66 mV | `lone_pixel_residue` |
+| VGS1 time constant with sixteen gates, after an MSB change of TRIM | 4.28 us | 2.83 us | 2.56 us | 3.19 us | `column_vgs1_settle` |
+| power a pixel, the periphery shared over 16 | 80 uW | 35.4 uW | | | `lone_pixel_residue` |
 | column logic's bench and reset test: failures | 0 | 0 | | | `column_logic` |
 
-A column pixel draws 33.3 uW at tt with a sixteenth of the periphery's power, against 48.6 uW
-for the single channel, and the column 533 uW. The residue with the fifteen neighbours' packet
-paths firing at 5 MHz, `make column-crosstalk` (outside CI, about 23 CPU-minutes a corner), is
-+1.06, +0.52 and +2.07 mV at tt, ss and ff, within 0.03 mV of the lone pixel's. `make
-trim-column CORNER=c` runs the trim and then reads every whole pixel's step through its S/H and
-the read line at the found code, and writes the code, the mean and each pixel's step to
-`build/trim/column-c.txt`. At ss (43 minutes on one core, 36 of them the whole column's read)
-it kept code 23, the two reads after an MSB change at ss, -20 C agreed within 0.0005 LSB, and
-the sixteen whole pixels read 49.43 to 49.48 mV at 27 C through the read line, 0.5% below the
-49.69 mV of the column of packet sources scaled by the lone pixel; the design notes give what
-was and was not traced.
+The tiles' own rows (`signoff/pixel.toml`, `signoff/periphery.toml`, `signoff/column_layout.toml`,
+same run): the tile's dark packet step through its own CTIA at code 16 reads 49.55, 45.07 and
+54.94 mV at tt, ss and ff (43 to 62 mV, the trim's reach with 2 LSB to spare); the periphery's
+DAC range at a pixel is at least 21.3% (20%); the drawn column's read line, unpowered, carries
+0.41 pF (1 pF).
+
+A column pixel draws 35.4 uW at tt with a sixteenth of the periphery's power, against 48.6 uW
+for the single channel, and the column 567 uW (the 60:1 reference's 5 uA more is 1.0 uW a
+pixel). The residue with the fifteen neighbours' packet
+paths firing at 5 MHz, `make column-crosstalk` (outside CI, about 23 CPU-minutes a corner, run on
+commit 571ef30's tiles), is +0.69, +0.70 and +0.66 mV at tt, ss and ff, within 0.07 mV of the
+lone pixel's; its read-line residue there is -1.91, -2.25 and -2.05 mV, past the 2 mV that the
+lone pixel's row holds (the read gain, on the pending list). `make trim-column CORNER=c` runs
+the trim and then reads every whole pixel's step through its S/H and the read line at the found
+code, and writes the code, the mean and each pixel's step to `build/trim/column-c.txt`. At ss on
+the tiles (36 minutes and 2,173 CPU-seconds on one core) it kept code 24, the two reads after an
+MSB change at ss, -20 C agreed within 0.0027 LSB, and the sixteen whole pixels read 49.35 to
+49.61 mV at 27 C through the read line, 1.3% below the 50.08 mV of the column of packet sources
+scaled by the lone pixel (0.5% on the schematic column), the first rows highest: the read
+line's first-row settling, on the pending list.
 
 ### Column operation
 

@@ -720,9 +720,10 @@ lines and the logic), and the whole column (`analog/obels_column.sp`). `obels/co
 reads the scale of a pixel, its dark step through its S/H and the read line over the same
 pixel's charge in the column of packet sources, at code 16 and 27 C, and then runs the
 single channel's search on the column mean of the sixteen charges times that scale. At the
-found code it reads the charges and the scale again at -20, 27 and 85 C. Each TRIM change waits
+found code it reads the charges and the scale again at -20, 27 and 85 C. Each TRIM change waited
 600 clocks (60 us) with no pulses, at least seven of VGS1's time constants with sixteen gates
-on it (5.8 to 7.3 us, `column_vgs1_settle`). The whole column is read only by `make trim-column`,
+on it (5.8 to 7.3 us, `column_vgs1_settle`); with the 60:1 reference it waits 300 clocks (30 us,
+section Noise common to the column). The whole column is read only by `make trim-column`,
 outside CI.
 
 CPU-seconds of each column bench (`signoff run signoff/column.toml -j 5`, one thread a run, on
@@ -925,6 +926,23 @@ planted fault caught (the column's fault read 0.064, 0.083 and 0.069% at tt, ss 
 column's, niced, ended about 9 minutes after the drawn cells' runs. By its CPU-seconds the same run
 would take about 128 minutes on a machine of two cores, past CI's 120-minute limit (107 minutes
 before the column).
+
+With the tiles drawn, `.ci/run` on a clean clone of commit 571ef30 (empty HOME, the shared
+folder beside it, nothing else on the machine) passed in 35.7 minutes of wall time and 14,240
+CPU-seconds (`/usr/bin/time`) on 8 cores: SIGNOFF PASS on the channel, the six drawn cells, the
+two tiles and the drawn column, SIGNOFF OPEN on the column (its two read rows pending), every
+planted fault caught (the channel's two circuit faults now build with `make
+channel-extracted`, since a slip in the S/H's drawing reaches the pixel tile, whose own S/H
+schematic it does not change, and `make extracted` would stop on the tile's LVS). The serial
+configurations ended after 28 minutes and the niced column after 35.6. The new benches, timed
+before their rows were fixed, one thread a run: `pixel_step` 19 to 21 CPU-s a corner,
+`periphery_range` about 47 CPU-s a corner (three temperatures), `column_read_cap` 15, the drawn
+column's DRC, LVS and extraction 64 CPU-s in all, `release` 17 to 28, `column_noise` about 20.
+The column's configuration ran its rows in 1,907 s of wall time; its benches on the tiles took
+about 4,400 CPU-s at tt, ss and ff in a scratch run without `column_read` (which takes about 500
+CPU-s a corner on the tiles) and with its spread at three corners. The shorter trim wait (30 us
+for 60) made up for the tiles' slower decks. By its CPU-seconds the run would take about 119
+minutes on two cores, at CI's 120-minute limit.
 
 ## Accumulator
 
@@ -1134,3 +1152,12 @@ Against the schematic column, first run on the tiles at tt (`signoff sim signoff
   to +1.22 mV and its read-line residue -0.63 to -1.07 mV, a pixel's power 35.4 uW at tt with
   the periphery's sixteenth (33.3 uW before; the reference's 5 uA more is 1.0 uW of it). All
   from `signoff sim signoff/column.toml` of the benches at tt, ss and ff on the tiles.
+- **Outside CI, on the tiles** (commit 571ef30's build). `make column-crosstalk`: the residue
+  error with the fifteen neighbours' packet paths at 5 MHz +0.69, +0.70 and +0.66 mV at tt, ss
+  and ff, within 0.07 mV of the lone pixel's; the read-line residue there -1.91, -2.25 and -2.05
+  mV, so the residue post's 2 mV check stopped the target at ss and ff: the read gain's excess
+  (pending) shows here too. `make trim-column CORNER=ss` (2,173 CPU-seconds, 36 minutes on one
+  core): code 24, the two reads after an MSB change at ss, -20 C within 0.0027 LSB, the whole
+  column through the read line 49.35 to 49.61 mV at 27 C, 1.3% below the scaled 50.08 mV (0.5%
+  on the schematic column), pixel 0 highest and falling over the first rows as the read line's
+  first-row settling does.

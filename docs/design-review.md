@@ -57,7 +57,7 @@ of results and in the design notes.
 | R4-2 | IN's level under a background moves the charge that D's capacitance adds to every packet | high | the switches' well moved from D to VB and D holds a 2 fF MIM, so C_D is 4.0 to 4.2 fF on the extracted subtractor against 12.1 fF with the well's junction on D; a ninth CTIA tail unit for input gm | cause run (dark against 50 nA packets, charge into IN, IN's levels) at tt, ss and ff in the design notes; row `residue_max_rate` | met: C_D x (VB - V_IN between packets) is 1.2, 1.8 and 0.7 aC at tt, ss and ff against 2 aC |
 | R4-3 | drawing the bias and the S/H leaves the planted circuit faults in schematics that nothing simulates | medium | each fault becomes the same slip in the schematic and in the drawing, built with `make extracted`; a layout fault `sh_pwell_open` for the S/H's isolated p-well | the faults `bias_no_startup` and `sh_well_vdda` of `signoff run signoff/obels.toml` on the extracted bias and S/H, and `sh_pwell_open` of `signoff run signoff/sample_hold.toml` (design notes, Layout) | done: the bias ratio reads 2.3e-7 at ss, `sh_gain_match` 0.35% at ss, and LVS fails with SHOUT on the substrate |
 | R4-4 | one trim search on 16 full pixels takes about 10,000 CPU-seconds | medium | the column's trim and spread rows run on the column of packet sources (sixteen packet paths, each IN held), scaled by one pixel alone at the column's far end; the whole column runs only `column_read` in CI and the whole-column step read of `make trim-column` outside it | each column bench's CPU-seconds in the design notes (Column benches); `column_trim`, `column_spread` and `column_read` of `signoff/column.toml` | done: the column's configuration takes about 4,300 CPU-seconds, its trim 290 to 340 s a corner |
-| R4-5 | a slower VGS1 makes the 10 us trim wait too short | high | the trim waits 20 us after a TRIM change, at least seven of VGS1's time constants | row `vgs1_settle` (time constant at most 2.85 us) at tt, ss and ff; the two-read check after an MSB change at ss, -20 C (design notes, Trim wait); for the column, `column_trim` waits 60 us after each TRIM change and the row `column_vgs1_settle` holds VGS1's time constant with sixteen gates to 8.57 us; `make trim-column CORNER=ss` reads the two-read check at ss, -20 C | met: 2.39 us at worst (ff); the two reads at ss, -20 C agree to better than 0.0001 LSB; column: 5.8 to 7.3 us, and the two reads agree within 0.0005 LSB at ss, -20 C (design notes, Column benches) |
+| R4-5 | a slower VGS1 makes the 10 us trim wait too short | high | the trim waits 20 us after a TRIM change, at least seven of VGS1's time constants | row `vgs1_settle` (time constant at most 2.85 us) at tt, ss and ff; the two-read check after an MSB change at ss, -20 C (design notes, Trim wait); for the column, `column_trim` waits 30 us after each TRIM change (60 us with the first 10:1 reference) and the row `column_vgs1_settle` holds VGS1's time constant with sixteen gates to 4.28 us; `make trim-column CORNER=ss` reads the two-read check at ss, -20 C | met: 2.39 us at worst (ff); the two reads at ss, -20 C agree to better than 0.0001 LSB; column: 2.6 to 3.2 us on the tiles (5.8 to 7.3 us with the first 10:1 reference), and the two reads agree within 0.0027 LSB at ss, -20 C on the tiles (design notes, Column benches; Noise common to the column) |
 | R4-6 | the residue error grows about with the square of the background, past +-5 mV at the top rate | high | the cause removed as in R4-2; row `residue_max_rate` at 50 nA with code 32768 | `residue_max_rate` at tt, ss and ff on the extracted core | met: -0.66, -1.22 and +0.01 mV at tt, ss and ff with all six cells extracted (commit e63f09b; -3.35, -3.42 and -2.42 mV with three) |
 | R4-7 | the noise bench's gm of M1 at ss was suspect | medium | the finite difference is removed: the packets' term comes from `.noise` of M1's drain current weighted by the pulse train (`obels/noise.py`), checked once by a seeded transient | `noise` at tt, ss and ff; `make noise-check` (design notes, Output noise) | done: the transient gives 1.02 times the weighting; the stretch row stays unmet (1,058, 973 and 1,155 uV), out of reach |
 | R4-8 | the n-well of M2 and M3 tied to D put a junction on D that no run saw | high | the well is tied to VB, a driven net; its junction (9.8 fF at 1 V by the kit's `ddnwpsub`) no longer moves with IN | the cause run with the junction added on the landed channel (-8.69 mV at 50 nA, tt) in the design notes; LVS of the redrawn subtractor | done |
@@ -70,5 +70,5 @@ of results and in the design notes.
 | R5-2 | the noise that VGS1 carries is common to every pixel of a column | high | the reference diode at 60 times an M1 and IREF at 6 uA | row `column_common_noise` of `signoff/column.toml` | met: 6.4, 6.7 and 6.0% of a pixel's whole noise at tt, ss and ff (18.5 to 19.3% with the first 10:1 reference) |
 | R5-3 | over the 40 us run's band the common noise looks small, but a frame sees it from 100 Hz | high | the common part from two `.noise` runs on a pixel pair (S_common = S_a - S_(a-b)/2), weighted by the pulse train from 100 Hz to 1 GHz (`obels/column_noise.py`, tested); cut at the source, as R5-2 | `benches/column_noise.sp` at tt, ss and ff; `tests/test_column_noise.py` | done (design notes, Noise common to the column) |
 | R5-4 | redrawing IN's neighbourhood alone could not bring the release within 0.1 fC | high | the balance made inside the CTIA, schematic and drawing, with the cause shown first by runs (PMOS against NMOS charge, RSTB's edge, the drawn devices, the S/H window) | as R5-1 | met: the dark opening's charge alone -0.010, -0.012 and -0.002 fC; `residue_max_rate` -1.99, -2.01 and -2.35 mV at tt, ss and ff |
-| R5-5 | CI could not hold the column, the tiles and the new rows in 40 minutes | medium | each new bench timed before its rows were fixed; the column's trim wait cut to 30 us by the faster VGS1; the drawn column's DRC, LVS and extraction (64 CPU-s) run in CI | each bench's CPU-seconds and CI's time on a clean clone in the design notes (Column on its drawn tiles, CI time) | see the design notes, CI time |
+| R5-5 | CI could not hold the column, the tiles and the new rows in 40 minutes | medium | each new bench timed before its rows were fixed; the column's trim wait cut to 30 us by the faster VGS1; the drawn column's DRC, LVS and extraction (64 CPU-s) run in CI | each bench's CPU-seconds and CI's time on a clean clone in the design notes (Column on its drawn tiles, CI time) | met: `.ci/run` on a clean clone of 571ef30 in 35.7 minutes and 14,240 CPU-seconds on 8 cores (about 119 minutes on two cores, at the 120-minute limit) |
 | R5-7 | a 1.2 V row select cannot pass the read line's 0.75 to 2.0 V | high | each pixel's row select driven by a level shifter of its own on VDDA, drawn in the tile; the pixel's logic as a block of the tile's pitch is the next step | LVS of the tile `pixel` with its row-select driver (`signoff/pixel.toml`), and of the whole drawn column (`signoff/column_layout.toml`) | driver drawn and matched; the logic block is not built yet |
