@@ -526,6 +526,18 @@ def snapshot(gds, png, size=600):
     view.save_image(png, int(bbox.width() * scale) + 20, int(bbox.height() * scale) + 20)
 
 
+def write(ly, top, out, script, junctions=None):
+    """The cell's GDS and, beside it, its wells' junctions as SPICE lines; gives the GDS path."""
+    gds = os.path.join(out, top.name + ".gds")
+    ly.write(gds)
+    lines = JUNCTIONS.get(top.name, []) if junctions is None else junctions
+    with open(os.path.join(out, top.name + ".wells"), "w") as wells:
+        wells.write(f"* junctions of the wells of {top.name} tied to signal nets, written by "
+                    f"{script} from the drawing\n")
+        wells.writelines(line + "\n" for line in lines)
+    return gds
+
+
 def main(out, png_dir=None):
     import ctia_bias_cell
     import ctia_cell
@@ -536,12 +548,7 @@ def main(out, png_dir=None):
         ly = db.Layout()
         ly.dbu = 0.001
         top = draw(ly)
-        gds = os.path.join(out, top.name + ".gds")
-        ly.write(gds)
-        with open(os.path.join(out, top.name + ".wells"), "w") as wells:
-            wells.write(f"* junctions of the wells of {top.name} tied to signal nets, written by "
-                        "layout/draw_core.py from the drawing\n")
-            wells.writelines(line + "\n" for line in JUNCTIONS.get(top.name, []))
+        gds = write(ly, top, out, "layout/draw_core.py")
         if png_dir:
             snapshot(gds, os.path.join(png_dir, "layout_" + top.name + ".png"))
 

@@ -201,12 +201,7 @@ def main(out, png_dir=None):
         ly = db.Layout()
         ly.dbu = 0.001
         top = draw_one(ly)
-        gds = os.path.join(out, top.name + ".gds")
-        ly.write(gds)
-        with open(os.path.join(out, top.name + ".wells"), "w") as wells:
-            wells.write(f"* junctions of the wells of {top.name} tied to signal nets, written by "
-                        "layout/periphery_cell.py from the drawing\n")
-            wells.writelines(line + "\n" for line in draw_core.JUNCTIONS.get(top.name, []))
+        gds = draw_core.write(ly, top, out, "layout/periphery_cell.py")
         if png_dir and name == "periphery":
             draw_core.snapshot(gds, os.path.join(png_dir, "layout_periphery.png"))
 

@@ -92,6 +92,14 @@ def stub(cell, x1, x2, y, w=0.3):
     wire(cell, "m2", min(x1, x2) - 0.15, y, max(x1, x2) + 0.15, y, w)
 
 
+def edge_input(cell, net, x, y):
+    """A shifter's input pad up to Metal3 and out to the right edge, labelled there."""
+    via1(cell, x, y, m1=False)
+    via(cell, x, y, 2, 3)
+    wire(cell, "m3", x - 0.2, y, WIDTH, y, 0.4)
+    label(cell, "m3", net, WIDTH - 0.6, y - 0.2, WIDTH, y + 0.2)
+
+
 def draw(ly):
     top = ly.create_cell("pixel")
     pitch, xs = lines()
@@ -198,11 +206,7 @@ def draw(ly):
     x, y = lsr(-1.5, -4.2)
     tap("VDDL", y, x)
     via1(top, x, y, m1=False)
-    x, y = lsr(0.70, -1.85)
-    via1(top, x, y, m1=False)
-    via(top, x, y, 2, 3)
-    wire(top, "m3", x - 0.2, y, WIDTH, y, 0.4)
-    label(top, "m3", "ROW", WIDTH - 0.6, y - 0.2, WIDTH, y + 0.2)
+    edge_input(top, "ROW", *lsr(0.70, -1.85))
     x_end, _ = sh(sample_hold_select_cell.X_EDGE, 0)
     y_sel = SH_Y + TRACK_Y["pgate"]
     y_selb = SH_Y + TRACK_Y["SAMPLEB"]
@@ -235,11 +239,7 @@ def draw(ly):
     tap("VDDL", T_VDDL, x)
     wire(top, "m2", x, T_VDDL - 0.15, x, y, 0.3)
     via1(top, x, y, m1=False)
-    x, y = lsp(0.70, -1.85)
-    via1(top, x, y, m1=False)
-    via(top, x, y, 2, 3)
-    wire(top, "m3", x - 0.2, y, WIDTH, y, 0.4)
-    label(top, "m3", "PULSE", WIDTH - 0.6, y - 0.2, WIDTH, y + 0.2)
+    edge_input(top, "PULSE", *lsp(0.70, -1.85))
 
     # packet source: VDDM onto its lower tap row, VGS1 onto its gate bar, VB from VREF
     x_m, y_m = PS_X - 17.9, PS_Y - 1.1
@@ -295,18 +295,13 @@ def main(out, png_dir=None):
         for cell in list(ly.each_cell()):
             if cell.name != top.name and cell.parent_cells() == 0:
                 ly.delete_cell(cell.cell_index())
-        gds = os.path.join(out, top.name + ".gds")
-        ly.write(gds)
         junctions = [line for lines in draw_core.JUNCTIONS.values() for line in lines]
         if top.name == "pixel":
             # the S/H's inner nets as the extracted tile names them
             inner = {"fout": "xsh_fout", "fsrc": "xsh_fsrc"}
             junctions = [" ".join([w[0]] + [inner.get(n, n) for n in w[1:3]] + w[3:])
                          for w in (line.split() for line in junctions)]
-        with open(os.path.join(out, top.name + ".wells"), "w") as wells:
-            wells.write(f"* junctions of the wells of {top.name} tied to signal nets, written by "
-                        "layout/pixel_cell.py from the drawing\n")
-            wells.writelines(line + "\n" for line in junctions)
+        gds = draw_core.write(ly, top, out, "layout/pixel_cell.py", junctions)
         if png_dir:
             draw_core.snapshot(gds, os.path.join(png_dir, "layout_" + top.name + ".png"))
 
