@@ -18,7 +18,7 @@ TYPICAL := build/signoff/typical
 TRIM := build/signoff/trim-$(CORNER)
 MODEL := build/model
 
-.PHONY: all rtl gds extracted channel-extracted layout typical trim trim-column column-crosstalk residue-sweep model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
+.PHONY: all rtl gds extracted channel-extracted layout typical trim trim-column column-crosstalk residue-sweep power-up model corners test unit clean datasheet trim-sweep plots pydeps noise-check well-junctions
 
 all: rtl
 
@@ -113,6 +113,19 @@ residue-sweep: rtl extracted
 	$(SIGNOFF) sim $(RESIDUE_SWEEP)/sweep.toml residue_sweep --corner tt,ss,ff --at iph=5n,20n,35n,50n \
 		-j $(RESIDUE_JOBS) --out $(RESIDUE_SWEEP)/run
 	@cd $(RESIDUE_SWEEP)/run/spec/residue_sweep && grep -H '^residue_error_mv' */post.log
+
+# the wait after power-up: packets from a 1 us supply ramp against the settled step, on the
+# single channel and on the column's lone pixel at tt, ss and ff (outside CI; about 90 and 115
+# CPU-seconds a corner)
+POWER_UP := build/power_up
+power-up: rtl extracted
+	@mkdir -p $(POWER_UP)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "power_up"\ndeck = "benches/power_up.sp"\n' > $(POWER_UP)/channel.toml
+	printf 'include = "$(COLUMN)"\n\n[[bench]]\nname = "lone_pixel_power_up"\ndeck = "benches/lone_pixel_power_up.sp"\n' > $(POWER_UP)/column.toml
+	$(SIGNOFF) sim $(POWER_UP)/channel.toml power_up --corner tt,ss,ff -j 3 --out $(POWER_UP)/channel
+	$(SIGNOFF) sim $(POWER_UP)/column.toml lone_pixel_power_up --corner tt,ss,ff -j 3 --out $(POWER_UP)/column
+	@grep -H '^power_up_wait_us' $(POWER_UP)/channel/spec/power_up/*/run.log \
+		$(POWER_UP)/column/spec/lone_pixel_power_up/*/run.log
 
 # the model against the transistors at tt, ss and ff, then its 10 ms frame from the tt parameters
 model: rtl extracted pydeps

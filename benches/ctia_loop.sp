@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../analog/ctia_bias.sp
 .include ../analog/ctia.sp
+.include ../analog/sample_hold.sp
 .param vdd=3.3
 
 * supplies and reference
@@ -26,11 +27,13 @@ Iph in vdet 20n
 
 * packet source drain at IN
 Cpkt in 0 5f
-* sample-and-hold input, wire and margin
-Cload vout 0 0.3p
-* sample-and-hold current sink on NBIAS
-Xshsink sh_drain nbias 0 0 sg13_hv_nmos w=2u l=4u
-Vshsink vref sh_drain 0
+* VOUT's load as in the channel: its wire and the S/H, whose follower drives the column line
+Cw_vout vout 0 10f ; wire estimate
+* S/H tracking, the lower margin of its two states
+Xsh vdda 0 vout sample sampleb nbias shout sample_hold
+Vsmp sample 0 {vdd}
+Vsmpb sampleb 0 0
+Ccol shout 0 1p
 
 * operating-point path, 1e-4 of the Cf admittance at 1 Hz
 Lop vout in 1e15
@@ -41,10 +44,9 @@ Iinj_out 0 vout dc 0 ac 0
 
 .control
 set num_threads=1
-save v(in) v(vout) i(vdd) i(vctia) i(vshsink)
+save v(in) v(vout) i(vdd) i(vctia)
 op
 let ctia_current_ua = i(vctia)*1e6
-let nbias_sink_ua = i(vshsink)*1e6
 let bias_current_ua = -i(vdd)*1e6 - ctia_current_ua
 if ctia_current_ua < 4 or ctia_current_ua > 16
   echo "error: CTIA bias current outside 0.5x to 2x of 8 uA"
@@ -85,6 +87,5 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "ctia_current_ua = $&op1.ctia_current_ua"
 echo "bias_current_ua = $&op1.bias_current_ua"
-echo "nbias_sink_ua = $&op1.nbias_sink_ua"
 .endc
 .end

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from obels.datasheet import DatasheetError, read_report, read_run, read_table, read_values
+from obels.datasheet import DatasheetError, Run, bench_figure, read_report, read_run, read_table, read_values
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -106,3 +106,16 @@ def test_frame_table_missing_or_ragged_fails(tmp_path):
     path.write_text("step,error_mv\n1,0.01,7\n")
     with pytest.raises(DatasheetError):
         read_table(path)
+
+
+def test_bench_figure_read_once_from_its_log(tmp_path):
+    log = tmp_path / "obels" / "spec" / "ctia_loop" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("fu = 1.0689e+07\nunity_gain_mhz = 10.6894\nphase_margin_deg = 71.51\n")
+    run = Run("obels", tmp_path / "obels", {}, {})
+    assert bench_figure(run, "ctia_loop", "tt", "unity_gain_mhz") == pytest.approx(10.6894)
+    with pytest.raises(DatasheetError, match="no log"):
+        bench_figure(run, "ctia_loop", "ss", "unity_gain_mhz")
+    log.write_text("unity_gain_mhz = 10.6\nunity_gain_mhz = 10.7\n")
+    with pytest.raises(DatasheetError, match="2 values"):
+        bench_figure(run, "ctia_loop", "tt", "unity_gain_mhz")

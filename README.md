@@ -49,14 +49,14 @@ well-junctions` runs the S/H's rows with them, and the item is on the pending li
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | whole-channel residue error | +-5 mV | +0.76 mV | +0.63 mV | +0.49 mV | `channel` |
-| residue error at 50 nA, code 32768 (200 packets at 5 MHz), own row | +-5 mV | -1.99 mV | -2.01 mV | -2.35 mV | `channel_max_rate` |
+| residue error at 50 nA, code 32768 (200 packets at 5 MHz), TRIM held at 16 at every corner, own row | +-5 mV | -1.99 mV | -2.01 mV | -2.35 mV | `channel_max_rate` |
 | reset's release: VOUT against the ideal ramp 0.4 us after RST opens (20 nA), as charge, own row | +-0.1 fC | -0.090 fC | -0.082 fC | -0.093 fC | `release` |
 | analog power at 3.3 V | 80 uW | 48.6 uW | | | `channel` |
 | packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 49.76 / 49.73 / 49.70 mV | code 24: 50.37 / 50.34 / 50.31 mV | code 9: 49.70 / 49.70 / 49.67 mV | `step_trimmed` |
 | packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.32 / 0.30 / 0.28% | | | `step` |
 | packet change 1 to 5 MHz | 0.5% | 0.0040% | 0.0040% | 0.0025% | `rate` |
 | CTIA DC gain | 60 dB | 78.5 dB | 81.4 dB | 77.2 dB | `ctia_loop` |
-| CTIA phase margin | 60 deg | 83.4 deg | 83.1 deg | 83.5 deg | `ctia_loop` |
+| CTIA phase margin, VOUT loaded by the S/H and its wire as in the channel (unity gain at 10.69 / 9.80 / 11.71 MHz) | 60 deg | 71.5 deg | 72.2 deg | 70.7 deg | `ctia_loop` |
 | CTIA bias start-up ratio (1 us and 1 ms ramps) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | `ctia_startup` |
 | CTIA swing above VREF | 1.0 V at ss | | 1.55 V | | `ctia_swing` |
 | output noise, estimate (not met, out of reach) | 700 uV (stretch) | 1059 uV | 974 uV | 1158 uV | `noise` |
@@ -68,7 +68,8 @@ least 0.31 V (0.25 V), S/H range error at most 0.26% (1%), S/H gain match at mos
 (0.3%), SHOUT against VOUT residue within 0.92 mV (2 mV), a read gap of 247 ns (200 ns) and
 VGS1's time constant after an MSB change of TRIM at most 2.39 us (2.85 us, a seventh of the
 trim's 20 us wait). `make residue-sweep` (outside CI, about 2,800 CPU-seconds) gives the residue
-error at 5, 20, 35 and 50 nA with matched codes: +1.46, +0.66, -0.36 and -1.99 mV at tt, +1.27
+error at 5, 20, 35 and 50 nA with codes matched to the background and TRIM held at 16 at every
+corner: +1.46, +0.66, -0.36 and -1.99 mV at tt, +1.27
 to -2.01 mV at ss and +1.29 to -2.35 mV at ff, within the 3.75 mV design target everywhere (design
 notes, Reset release).
 
@@ -127,7 +128,9 @@ the S/H's rows at tt, ss and ff with its wells' junctions added (outside CI, a f
 `make trim CORNER=ss` runs the production trim at 27 C and writes the code and the step to
 `build/trim/ss.txt`. `make trim-column CORNER=ss` runs the column's trim and its whole-column
 read, and `make column-crosstalk` the residue with the neighbours firing (both outside CI).
-`make corners` runs `signoff run` on the channel alone. `make test` runs
+`make power-up` runs the packets from a 1 us supply ramp on the channel and on the column's lone
+pixel at tt, ss and ff and prints the wait after power-up (outside CI, about 90 and 115
+CPU-seconds a corner). `make corners` runs `signoff run` on the channel alone. `make test` runs
 the unit tests and then `signoff run` on every configuration in `signoff/`, the column's beside
 the others with its log printed when it ends, even after one has failed. CI runs `.ci/run`, which installs pytest and NumPy and runs `make test`. `make
 noise-check` runs the seeded transient check of the packets' noise term at tt (about 70
@@ -148,13 +151,23 @@ pulse starts. Read VOUT, or sample it onto SHOUT, at least 0.2 us after the last
 RST_N only for the reset phase, since pulling it low during a pulse cuts that packet short.
 
 TRIM is static in use. After a change of TRIM, wait at least 20 us before a packet is read:
-VGS1, the gate line of the packet source, settles with a time constant of up to 2.4 us. VB also
-biases the n-well of the subtractor's switches, so it carries that well's junction (about 10 fF)
-and must be driven, never left to float. The residue error grows with the background, from
--0.3 mV at 20 nA to -3.4 mV at 50 nA with code 32768 (the worst over tt, ss and ff, extracted
-core): under a background the integrator's input sits a few tenths of a mV below VREF, which
-both lags the final read and changes the charge that the switches' common node adds to every
-packet.
+VGS1, the gate line of the packet source, settles with a time constant of up to 2.4 us. After
+power-up, wait at least 30 us before the first frame: VGS1 rises with VDDA and the DAC then
+pulls it down to its level, so the first packets are short (`make power-up`, extracted channel
+from a 1 us supply ramp, TRIM 16: the packets are within a tenth of a trim LSB of the settled
+step from 27.7, 25.7 and 29.7 us after the ramp at tt, ss and ff, read in windows 2 us apart).
+VB also biases the n-well of the subtractor's switches, so it carries that well's junction
+(about 10 fF) and must be driven, never left to float.
+
+The residue error falls as the background grows, from +1.46 mV at 5 nA to -2.35 mV at 50 nA
+with code 32768 (the worst over tt, ss and ff, `make residue-sweep` on the extracted channel,
+TRIM held at 16 at every corner): under a background the integrator's input sits a few tenths
+of a mV below VREF, which both lags the final read and changes the charge that the switches'
+common node adds to every packet. After the 27 C trim the packet is 50 mV x Cf, so code 32768
+subtracts at most 5 MHz x 50 mV x Cf, which at ff (Cf about 182 fF, the 20 nA photocurrent
+over the slope of 0.110 V/us that `signoff sim signoff/obels.toml channel --corner ff` prints)
+is about 45 nA, below 50 nA; with the trimmed codes a 50 nA background at code 32768 fails at ss and
+ff, because VOUT leaves its range within the 40 us run.
 
 The sample-and-hold tracks while SAMPLE is high and holds when it falls. When SAMPLE rises,
 the follower's start draws about 120 nA from VOUT for some 0.3 us, which moves VOUT by up to
@@ -295,7 +308,10 @@ pixel 0, and step ROW_STEP once a row; the column's benches use rows of 0.5 us. 
 its last 100 ns, and keep RST and SAMPLE still while rows are read out, since sixteen outputs
 or S/Hs switching at once move the shared bias lines. After a change of TRIM, wait at least
 30 us before a packet is read: VGS1 carries sixteen M1 gates and the reference diode, and
-settles with a time constant of up to 3.2 us. VDDM is the quiet rail of the reference and the M1s: connect it to the analog
+settles with a time constant of up to 3.2 us. After power-up, wait at least 25 us before the
+first frame (`make power-up`, the lone pixel's deck on the extracted tiles from a 1 us supply
+ramp, TRIM 16: its packets are within a tenth of a trim LSB of the settled step from 19.9, 19.9
+and 21.9 us after the ramp at tt, ss and ff). VDDM is the quiet rail of the reference and the M1s: connect it to the analog
 supply at the pad, apart from VDDA, since no CTIA or shifter current may flow in it.
 
 | port | level | function |

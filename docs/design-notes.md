@@ -4,7 +4,7 @@ Each design failure met while building the channel, with its cause and fix.
 
 ## CTIA and bias
 
-- **Loop too slow on the budgeted current.** With six NBIAS units (6 uA at tt) the loop crossed unity at 3.5 MHz at ss, -20 C and 3.7 MHz at tt. The output sees the 0.3 pF load plus Cf in series with the detector and the input (about 0.17 pF), and beta is 0.157, so about 80 uS of input gm is needed for 4 MHz. Wider input devices gained little because the pair is already near 25/V. The tail now has eight units (7.8 uA at tt), which gives 4.26 MHz at ss and 4.72 MHz at ff.
+- **Loop too slow on the budgeted current.** With six NBIAS units (6 uA at tt) the loop crossed unity at 3.5 MHz at ss, -20 C and 3.7 MHz at tt, with 0.3 pF on VOUT, more than the channel puts there. Wider input devices gained little because the pair is already near 25/V. The tail now has eight units (7.8 uA at tt). `ctia_loop` loads VOUT as the channel does: 10 fF of wire and the S/H, tracking, whose follower drives its 1 pF column line. In this single-stage CTIA the smaller load raises the unity gain and lowers the margin: the loop crosses unity at 10.69, 9.80 and 11.71 MHz with 71.5, 72.2 and 70.7 deg of phase margin at tt, ss and ff (`signoff sim signoff/obels.toml ctia_loop --corner tt,ss,ff`, CTIA, bias and S/H extracted). A copy of the deck with the S/H holding (its floating nodes given 1 TOhm to ground) read 75.1, 75.0 and 74.8 deg, so the bench keeps the S/H tracking.
 - **Little room below VREF at ff, 85 C.** With L = 1 um cascodes and an NCAS stack of 0.5/10 um devices, the slope fell by 1% at 0.27 V below VREF at ff, 85 C, because the cascodes needed about 0.13 V there. The cascodes are now 40/2 um, which adds about 6 dB of gain, and the stack uses 8 um devices. Lowering NCAS further buys room but costs gain, since the input pair's drains fall with it (62 dB at ff, -20 C with 7 um devices). The room is then 0.31 V at ff, 85 C, and the gain is at least 71 dB at all five corner and temperature points run.
 - **Reset pedestal.** With a 0.6 um PMOS in the reset switch, VOUT jumped by +1.8 mV at tt when RST opened, since the NMOS charge into IN was not cancelled. A 1.25 um PMOS gives +0.03 mV at tt, -0.27 mV at ss and +0.41 mV at ff. The PMOS has since become an NMOS charge dummy (Reset release, below).
 - **Core started without its start-up.** With the start-up devices removed, the 1 us supply ramp coupled 8% of VDDA into the core's NMOS gate line through the Cgd of the K devices, and the core ran within 2 us. The zero state could not be reached, so a bench could not have seen a missing start-up. About 0.6 pF of PMOS accumulation capacitance now decouples that line. Without the start-up the core then stays dead after both ramps at tt and ss. At ff, 85 C, leakage still starts it within 1 ms.
@@ -436,7 +436,7 @@ signoff/obels.toml` (commit da4bb94). Against the landed channel the other rows 
 the residue at 20 nA reads -0.31, -0.55 and +0.67 mV (was -0.24, -0.46 and +0.70), the packet
 mismatch 0.33 to 0.37% (0.35 to 0.37%; 0.23 to 0.26% while M1 was sixteen 10 um units), the
 CTIA's swing at ss 1.55 V (1.71 V, the mirror's larger Vdsat), its gain 77.2 to 81.4 dB and
-phase margin 83.2 to 83.6 deg, the model's match +0.12 to +1.14 mV, and the analog power
+phase margin 83.2 to 83.6 deg (with 0.3 pF on VOUT, which the bench then had), the model's match +0.12 to +1.14 mV, and the analog power
 48.5 uW (45.4 uW, the ninth tail unit).
 
 ## Reset release
@@ -667,7 +667,7 @@ NCAS stack was left as it is.
 The CTIA's mirror at 2 x 2 um and the PCAS diode at 30 um were run again at the crossings on
 the schematic (`signoff sim` of `ctia_loop`, `ctia_swing` and `ctia_startup` on a scratch
 configuration of the crossing cases, both supply ends). The gain was at least 65.6 dB (fs,
--20 C, 3.0 V, wcs) and 69.4 dB at ff, 85 C, 3.6 V, wcs, the phase margin at least 83.5 deg, the
+-20 C, 3.0 V, wcs) and 69.4 dB at ff, 85 C, 3.6 V, wcs, the phase margin at least 83.5 deg (with 0.3 pF on VOUT, which the bench then had), the
 swing at least 1.34 V (ff, 85 C, 3.0 V, bcs), the room below VREF at least 0.316 V and every
 start-up ratio 1.000: the same margins as before except the swing, which falls by 0.14 to
 0.21 V with the mirror's larger Vdsat.

@@ -72,3 +72,11 @@ of results and in the design notes.
 | R5-4 | redrawing IN's neighbourhood alone could not bring the release within 0.1 fC | high | the balance made inside the CTIA, schematic and drawing, with the cause shown first by runs (PMOS against NMOS charge, RSTB's edge, the drawn devices, the S/H window) | as R5-1 | met: the dark opening's charge alone -0.010, -0.012 and -0.002 fC; `residue_max_rate` -1.99, -2.01 and -2.35 mV at tt, ss and ff |
 | R5-5 | CI could not hold the column, the tiles and the new rows in 40 minutes | medium | each new bench timed before its rows were fixed; the column's trim wait cut to 30 us by the faster VGS1; the drawn column's DRC, LVS and extraction (64 CPU-s) run in CI | each bench's CPU-seconds and CI's time on a clean clone in the design notes (Column on its drawn tiles, CI time) | met: `.ci/run` on a clean clone of 571ef30 in 35.7 minutes and 14,240 CPU-seconds on 8 cores (about 119 minutes on two cores, at the 120-minute limit) |
 | R5-7 | a 1.2 V row select cannot pass the read line's 0.75 to 2.0 V | high | each pixel's row select driven by a level shifter of its own on VDDA, drawn in the tile; the pixel's logic as a block of the tile's pitch is the next step | LVS of the tile `pixel` with its row-select driver (`signoff/pixel.toml`), and of the whole drawn column (`signoff/column_layout.toml`) | driver drawn and matched; the logic block is not built yet |
+
+## Review of the documents
+
+| ID | failing case | severity | fix | covered by | status |
+|---|---|---|---|---|---|
+| R6-1 | the 50 nA residue rows read as a trimmed part's, but hold TRIM at 16 | medium | the README and the datasheet say so, and give the trimmed packet's reach at ff | `channel` at ff (Cf) | done |
+| R6-2 | `ctia_loop` put 0.3 pF on VOUT, which raised the phase margin by about 12 deg | high | VOUT loaded by the S/H and its wire as in the channel | row `ctia_phase_margin` | met: 70.7 deg at worst (ff) |
+| R6-3 | no wait after power-up was stated | medium | 30 us for the channel, 25 us for the column, beside TRIM's wait | `make power-up` at tt, ss and ff | done |
