@@ -36,8 +36,8 @@ All six analog cells are drawn (`layout/draw_core.py` and one module a cell unde
 the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold, and
 every channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
 wiring capacitance. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit 571ef30 (the CTIA with
-its balanced reset); the last column
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit 0903f9a (the CTIA with
+its balanced reset, its loop loaded as in the channel); the last column
 names the bench that `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt
 (3.3 V, 27 C), ss (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic,
 85 C, best-case passives). signoff labels every row of this configuration "on the schematic",
@@ -254,7 +254,7 @@ tiles' extracted netlists.
 ### Column results
 
 Rows of `signoff/column.toml` (the project's own), printed by `signoff run` in `.ci/run` on a
-clean clone of commit 571ef30. Every figure is on extracted netlists: the two drawn tiles where a
+clean clone of commit 0903f9a. Every figure is on extracted netlists: the two drawn tiles where a
 bench holds whole pixels or the periphery, the drawn blocks where it holds the column of packet
 sources (the trim, spread, crosstalk, settling and noise rows); the kit's buffer that stands for
 a pixel's logic is its SPICE netlist. The trim and spread rows run on the column of packet

@@ -69,13 +69,23 @@ pulse starts. Read VOUT, or sample it onto SHOUT, at least 0.2 us after the last
 RST_N only for the reset phase, since pulling it low during a pulse cuts that packet short.
 
 TRIM is static in use. After a change of TRIM, wait at least 20 us before a packet is read:
-VGS1, the gate line of the packet source, settles with a time constant of up to 2.4 us. VB also
-biases the n-well of the subtractor's switches, so it carries that well's junction (about 10 fF)
-and must be driven, never left to float. The residue error grows with the background, from
--0.3 mV at 20 nA to -3.4 mV at 50 nA with code 32768 (the worst over tt, ss and ff, extracted
-core): under a background the integrator's input sits a few tenths of a mV below VREF, which
-both lags the final read and changes the charge that the switches' common node adds to every
-packet.
+VGS1, the gate line of the packet source, settles with a time constant of up to 2.4 us. After
+power-up, wait at least 30 us before the first frame: VGS1 rises with VDDA and the DAC then
+pulls it down to its level, so the first packets are short (`make power-up`, extracted channel
+from a 1 us supply ramp, TRIM 16: the packets are within a tenth of a trim LSB of the settled
+step from 27.7, 25.7 and 29.7 us after the ramp at tt, ss and ff, read in windows 2 us apart).
+VB also biases the n-well of the subtractor's switches, so it carries that well's junction
+(about 10 fF) and must be driven, never left to float.
+
+The residue error falls as the background grows, from +1.46 mV at 5 nA to -2.35 mV at 50 nA
+with code 32768 (the worst over tt, ss and ff, `make residue-sweep` on the extracted channel,
+TRIM held at 16 at every corner): under a background the integrator's input sits a few tenths
+of a mV below VREF, which both lags the final read and changes the charge that the switches'
+common node adds to every packet. After the 27 C trim the packet is 50 mV x Cf, so code 32768
+subtracts at most 5 MHz x 50 mV x Cf, which at ff (Cf about 182 fF, the 20 nA photocurrent
+over the slope of 0.110 V/us that `signoff sim signoff/obels.toml channel --corner ff` prints)
+is about 45 nA, below 50 nA; with the trimmed codes a 50 nA background at code 32768 fails at ss and
+ff, because VOUT leaves its range within the 40 us run.
 
 The sample-and-hold tracks while SAMPLE is high and holds when it falls. When SAMPLE rises,
 the follower's start draws about 120 nA from VOUT for some 0.3 us, which moves VOUT by up to
@@ -129,7 +139,7 @@ Min and max are taken over every corner and temperature that the row was run at,
 | the same whole-channel residue error at every corner | 0.4938 (ff) | 0.7563 | 0.7563 (tt) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
 | mean power from the 3.3 V supply over the whole-channel run | 48.559 (tt) | 48.559 | 48.559 (tt) | uW | at most 80 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
 | CTIA open-loop DC gain with the detector and feedback load | 77.228 (ff) | 78.514 | 81.437 (ss) | dB | at least 60 | extracted | `signoff run signoff/obels.toml`, bench `ctia_loop` |
-| phase margin of the CTIA loop with the detector and feedback load | 83.134 (ss) | 83.409 | 83.541 (ff) | deg | at least 60 | extracted | `signoff run signoff/obels.toml`, bench `ctia_loop` |
+| phase margin of the CTIA loop with the detector and feedback load | 70.699 (ff) | 71.51 | 72.212 (ss) | deg | at least 60 | extracted | `signoff run signoff/obels.toml`, bench `ctia_loop` |
 | CTIA bias current after supply ramps from 0 V (fast and slow), over the design current of the running state; the value farthest from 1 | 1 (tt) | 1 | 1 (tt) | ratio | at least 0.9, at most 1.1 | extracted | `signoff run signoff/obels.toml`, bench `ctia_startup` |
 | CTIA output swing over which the integrator stays linear | 1.5455 (ss) | not run at tt | 1.5455 (ss) | V | at least 1 | extracted | `signoff run signoff/obels.toml`, bench `ctia_swing` |
 | estimate from .noise, reset kT/C included | 974.34 (ss) | 1059.4 | 1157.6 (ff) | uV rms | at most 700 | extracted | `signoff run signoff/obels.toml`, bench `noise` |
@@ -142,7 +152,7 @@ Min and max are taken over every corner and temperature that the row was run at,
 | worst incremental gain error of the sample-and-hold from VREF - 0.25 V to VREF + 1.0 V | 0.049941 (ff, -20 C) | 0.10391 | 0.25976 (ss, -20 C) | % | at most 1 | extracted | `signoff run signoff/obels.toml`, bench `sample_hold` |
 | S/H gain at VREF against VREF - 0.2 V, read as the trim reads it | 0.038037 (tt) | 0.038037 | 0.054145 (ff) | % | at most 0.3 | extracted channel | `signoff run signoff/obels.toml`, bench `sh_gain` |
 | residue read on SHOUT less the residue read on VOUT | -0.3325 (ss) | 0.3157 | 0.9225 (ff) | mV | at least -2, at most 2 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
-| the residue error of the 40 us run at 50 nA with code 32768 (5 MHz of packets, 200 packets), read as the residue row reads it | -2.3467 (ff) | -1.989 | -1.989 (tt) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel_max_rate` |
+| the residue error of the 40 us run at 50 nA with code 32768 (5 MHz of packets, 200 packets) and TRIM held at 16 at every corner, read as the residue row reads it | -2.3467 (ff) | -1.989 | -1.989 (tt) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel_max_rate` |
 | VOUT against the ideal ramp 0.4 us after RST opens under 20 nA, as charge on Cf (0.1 fC is 0.5 mV); the bench also prints the dark opening's charge alone and the ramp's lag | -0.09336 (ff) | -0.08964 | -0.08186 (ss) | fC | at least -0.1, at most 0.1 | extracted channel | `signoff run signoff/obels.toml`, bench `release` |
 | time constant of VGS1 after an MSB change of TRIM, at most a seventh of the trim's 20 us wait (obels/packet.py) | 1.8845 (ss) | 2.1013 | 2.387 (ff) | us | at most 2.85 | extracted | `signoff run signoff/obels.toml`, bench `vgs1_settle` |
 | quiet gap from the last counted pulse to the residue read | 247.33 (ss) | 247.37 | 247.39 (ff) | ns | at least 200 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
@@ -191,7 +201,7 @@ One trim code moves the step by 0.716 mV at tt, 0.651 mV at ss, 0.796 mV at ff o
 
 ## CTIA loop and whole-channel run
 
-`make plots` runs copies of the CTIA loop bench and the whole-channel bench at tt that write their waveforms. The loop gain is the return ratio of the CTIA with the detector and feedback load. The channel run integrates 20 nA, then takes 16 packets at 1.9 MHz, then integrates 20 nA against 1.9 MHz of packets for 40 us.
+`make plots` runs copies of the CTIA loop bench and the whole-channel bench at tt that write their waveforms. The loop gain is the return ratio of the CTIA with the detector and feedback load, and VOUT loaded by the tracking S/H and its wire as in the channel; it crosses unity at 10.69, 9.8 and 11.71 MHz at tt, ss and ff (`signoff run signoff/obels.toml`, bench `ctia_loop`). The channel run integrates 20 nA, then takes 16 packets at 1.9 MHz, then integrates 20 nA against 1.9 MHz of packets for 40 us.
 
 ![the CTIA loop gain and phase at tt](ctia_loop.png)
 

@@ -944,6 +944,15 @@ CPU-s a corner on the tiles) and with its spread at three corners. The shorter t
 for 60) made up for the tiles' slower decks. By its CPU-seconds the run would take about 119
 minutes on two cores, at CI's 120-minute limit.
 
+With the CTIA loop loaded by the S/H as in the channel, `.ci/run` on a clean clone of commit
+0903f9a (empty HOME, the shared folder beside it, nothing else of the project's running)
+passed in 38.8 minutes of wall time and 15,843 CPU-seconds on 8 cores, with the same verdicts
+and every figure the same as on 571ef30 but the loop's phase margin. The loop bench takes 6
+CPU-seconds at its three corners (`/usr/bin/time signoff sim signoff/obels.toml ctia_loop
+--corner tt,ss,ff -j 1`), so the 1,600 CPU-seconds more than on 571ef30 do not come from the
+change; where they went was not traced. By its CPU-seconds the run would take about 132 minutes
+on two cores, past CI's 120-minute limit.
+
 ## Accumulator
 
 `python3 -m obels.pfm_bench` runs the two Icarus benches of `rtl/tb/`: 551 pulses checked
