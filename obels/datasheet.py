@@ -349,15 +349,20 @@ def reference_lines(runs):
     ]
 
 
-def bench_figure(run, bench, corner, name):
-    """One figure that a bench printed in a run's log at one corner; missing or twice fails."""
-    log = run.folder / "spec" / bench / corner / "run.log"
-    if not log.is_file():
-        raise DatasheetError(f"no log of bench {bench} at {corner}: {log}")
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log.read_text(), re.M)
+def log_figure(log, name):
+    """One figure printed as `name = value` in a run's log; missing or twice fails."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", Path(log).read_text(), re.M)
     if len(found) != 1:
         raise DatasheetError(f"{log}: {len(found)} values of {name}, not one")
     return number(found[0], f"{log}: {name}")
+
+
+def bench_figure(run, bench, corner, name):
+    """One figure that a bench printed in a run's log at one corner."""
+    log = run.folder / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        raise DatasheetError(f"no log of bench {bench} at {corner}: {log}")
+    return log_figure(log, name)
 
 
 def link(path, text):
@@ -491,19 +496,15 @@ def write(root, model_frame, output, sweep_csv="docs/trim_sweep.csv", readme="RE
 
 # --- trim sweep and plots -----------------------------------------------------------
 
-STEP = re.compile(r"^step_mv = (\S+)\s*$", re.M)
-
-
 def sweep_steps(folder, corner):
     """{code: step_mv} from the run logs of one corner's sweep; every code must be there."""
     runs = Path(folder) / corner / "spec" / "step_static"
     steps = {}
     for log in sorted(runs.glob("*/run.log")):
         match = re.search(r"trim_(\d+)(?:\.0)?$", log.parent.name)
-        found = STEP.findall(log.read_text())
-        if not match or len(found) != 1:
-            raise DatasheetError(f"{log}: no single step_mv")
-        steps[int(match.group(1))] = number(found[0], f"{log}: step_mv")
+        if not match:
+            raise DatasheetError(f"{log}: no trim code in the run's folder name")
+        steps[int(match.group(1))] = log_figure(log, "step_mv")
     missing = [code for code in SWEEP_CODES if code not in steps]
     if missing:
         raise DatasheetError(f"{runs}: no run for trim codes {missing}")
