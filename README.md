@@ -165,7 +165,8 @@ TRIM held at 16 at every corner): under a background the integrator's input sits
 of a mV below VREF, which both lags the final read and changes the charge that the switches'
 common node adds to every packet. After the 27 C trim the packet is 50 mV x Cf, so code 32768
 subtracts at most 5 MHz x 50 mV x Cf, which at ff (Cf about 182 fF, the 20 nA photocurrent
-over the slope of 0.110 V/us that `signoff sim signoff/obels.toml channel --corner ff` prints)
+over the slope of 0.110 V/us that `signoff sim signoff/obels.toml channel --corner ff` prints
+on the extracted channel)
 is about 45 nA, below 50 nA; with the trimmed codes a 50 nA background at code 32768 fails at ss and
 ff, because VOUT leaves its range within the 40 us run.
 
