@@ -315,8 +315,15 @@ def trim_dac(ly):
     top = ly.create_cell("trim_dac")
     rows = row_order()
     pitch, fp = 0.75, 10.38                        # Gat.b1 sets the row pitch, not Act.b
-    xs = [0.07 + fp * k for k in range(6)]          # left edges of the diffusion strips
-    gx = [0.34 + fp * k for k in range(5)]          # left edges of the five gates
+    # Each row is split after its second gate, where a substrate tie runs up the array: the
+    # ring alone is over 20 um from the middle 14 um of each row (LU.b).
+    act_sp, tie_w = 0.30, 0.30                      # pSD.d 0.18 beside pSD.c1; Cnt.c
+    split = 0.34 + fp + 10.0 + 0.34                 # right end of the left part's diffusion
+    dx = split + act_sp + tie_w + act_sp - 2 * fp   # the right part's shift
+    xt = split + act_sp + tie_w / 2                 # the tie's centre
+    xs = [0.07 + fp * k + (dx if k > 2 else 0) for k in range(6)]  # left edges of the strips
+    xr = xs[2] + dx                                 # strip 2's right part
+    gx = [0.34 + fp * k + (dx if k >= 2 else 0) for k in range(5)]  # left edges of the gates
     top_y = (len(rows) - 1) * pitch + 0.5
     ybot, ytop = -1.4, top_y + 0.9                  # dummy rows
     inner = ["R", "F", "4", "3", "2", "1"]          # bit 0 has one row: no inner buses
@@ -326,13 +333,28 @@ def trim_dac(ly):
     def bus_x(k, j):
         return xs[k] - 0.6 - 0.5 * j
 
-    # rows of five series gates, dummies at both ends
-    unit = pcell(ly, "nmosHV", {"w": "2.5u", "l": "10u", "ng": 5})
-    for r in range(len(rows)):
-        place(top, unit, 0, r * pitch)
-    for yd in (ybot, ytop):
-        place(top, unit, 0, yd)
-    box(top, "tgo", -0.27, ybot - 0.86, 52.47, ytop + 1.36)
+    # rows of five series gates in two parts, dummies at both ends
+    left = pcell(ly, "nmosHV", {"w": "1u", "l": "10u", "ng": 2})
+    right = pcell(ly, "nmosHV", {"w": "1.5u", "l": "10u", "ng": 3})
+    for y in [r * pitch for r in range(len(rows))] + [ybot, ytop]:
+        place(top, left, 0, y)
+        place(top, right, 2 * fp + dx, y)
+    box(top, "tgo", -0.27, ybot - 0.86, 52.47 + dx, ytop + 1.36)
+
+    # substrate tie between the parts, contacted along its length
+    box(top, "activ", xt - tie_w / 2, ybot, xt + tie_w / 2, ytop + 0.5)
+    box(top, "psd", xt - tie_w / 2 - 0.06, ybot - 0.06, xt + tie_w / 2 + 0.06, ytop + 0.56)
+    box(top, "m1", xt - 0.1, ybot, xt + 0.1, ytop + 0.5)
+    n = int((ytop + 0.5 - ybot - 0.3) / 0.375) + 1
+    for i in range(n):
+        yc = ybot + 0.15 + 0.375 * i
+        box(top, "cont", xt - 0.08, yc - 0.08, xt + 0.08, yc + 0.08)
+
+    # strip 2's parts joined on Metal2 over the tie
+    def jumper(y, m1=True):
+        via1(top, xs[2] + 0.08, y, m1=m1, m2=False)
+        via1(top, xr + 0.08, y, m1=m1, m2=False)
+        wire(top, "m2", xs[2] - 0.065, y, xr + 0.225, y, 0.26)
 
     # IREF gates
     # The PCells' poly overlaps from row to row, so each gate position is one column,
@@ -342,8 +364,11 @@ def trim_dac(ly):
         box(top, "poly", g, top_y, g + 10.0, top_y + 0.52)
         polycons(top, g + 0.25, g + 9.75, -0.37)
         polycons(top, g + 0.25, g + 9.75, top_y + 0.37)
+    # The lines break at the tie, whose Metal1 runs through, and join again on Metal2.
     for y in (-0.37, top_y + 0.37):
-        wire(top, "m1", 0.5, y, gx[4] + 10.0, y, 0.26)
+        wire(top, "m1", 0.5, y, xt - 0.28, y, 0.26)
+        wire(top, "m1", xt + 0.28, y, gx[4] + 10.0, y, 0.26)
+        jumper(y, m1=False)
         via1(top, bus_x(5, 1), y, m1=False, m2=False)
     port(top, "m1", "IREF", 0.5, -0.5, 4.0, -0.24)
 
@@ -355,7 +380,7 @@ def trim_dac(ly):
             else:
                 box(top, "poly", g, yd + 0.5, g + 10.0, yc + 0.15)
             polycons(top, g + 0.25, g + 9.75, yc)
-        box(top, "m1", -1.52, min(yd, yc - 0.13), 53.92, max(yd + 0.5, yc + 0.13))
+        box(top, "m1", -1.52, min(yd, yc - 0.13), 53.92 + dx, max(yd + 0.5, yc + 0.13))
 
     # jogs and Via1 from each strip to its owner's bus
     span = {}
@@ -372,6 +397,7 @@ def trim_dac(ly):
             via1(top, x, y, m1=False, m2=False)
             lo, hi = span.get((k, j), (y, y))
             span[(k, j)] = (min(lo, y), max(hi, y))
+        jumper(y)
 
     # inner-node buses on Metal2, one per owner and diffusion
     for (k, j), (lo, hi) in span.items():
@@ -411,7 +437,7 @@ def trim_dac(ly):
     wire(top, "m2", bus_x(5, 1), -0.52, bus_x(5, 1), top_y + 0.52, 0.26)
 
     # substrate ring on VSS, and the sources' rail
-    x0, x1, y0, y1 = -1.6, 53.0, ybot - 2.2, ysw + 1.9
+    x0, x1, y0, y1 = -1.6, 53.0 + dx, ybot - 2.2, ysw + 1.9
     ring(ly, top, "ptap1", x0, x1, y0, y1)
     box(top, "m1", -1.52, y0 + 0.08, 0.23, y1 + 0.92)
     port(top, "m1", "VSS", x0 + 0.08, y0 + 0.08, x1 + 0.92, y0 + 0.92)

@@ -79,13 +79,13 @@ one row on the extracted cell at every corner:
 | cell | area | row | limit | worst over tt, ss, ff |
 |---|---|---|---|---|
 | subtractor | 2696 um2 | packet charge change between 1 and 5 MHz | 0.5% | 0.014% (ss) |
-| trim_dac | 8028 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.5% (ss, 85 C) |
+| trim_dac | 8187 um2 | DAC range below and above IREF, -20 / 27 / 85 C | 20% | 21.5% (ss, 85 C) |
 | level_shifter | 230 um2 | pulse width change between 1 and 5 MHz | +-0.5 ns | 0.0003 ns (tt) |
 | ctia_bias | 2936 um2 | CTIA bias start-up ratio | 0.9 to 1.1 | 1.00 (every corner) |
 | ctia | 1949 um2 | CTIA DC gain | 60 dB | 77.2 dB (ff) |
 | sample_hold | 840 um2 | S/H gain at VREF against VREF - 0.2 V | 0.3% | 0.054% (ff) |
 
-The six analog cells take 16,679 um2 together (their drawn outlines as `signoff run
+The six analog cells take 16,838 um2 together (their drawn outlines as `signoff run
 signoff/CELL.toml` measures them, not yet placed as one channel); the accumulator's routed
 standard cells take 2,656 um2 more (`pfm_flow`, 207 cells).
 
@@ -218,10 +218,10 @@ times an M1, so that the noise it gives every pixel alike stays under a tenth of
 with `ctia_bias` and the read line's sink.
 
 Both are drawn as tiles that abut: `pixel` (`layout/pixel_cell.py`, 97.0 x 69.6 um, 6,751 um2,
-at a pitch of 69.6 um along the column) and `periphery` (`layout/periphery_cell.py`, 147.3 x
-202.7 um, 29,861 um2); `layout/column_cell.py` abuts sixteen pixels on the periphery into the
-drawn column, 147.3 x 1316.3 um (193,928 um2, 12,120 um2 a pixel with its sixteenth of the
-periphery, the pixel's logic aside), against 16,679 um2 for the single channel's six cells. The
+at a pitch of 69.6 um along the column) and `periphery` (`layout/periphery_cell.py`, 148.4 x
+202.7 um, 30,104 um2); `layout/column_cell.py` abuts sixteen pixels on the periphery into the
+drawn column, 148.4 x 1316.3 um (195,507 um2, 12,219 um2 a pixel with its sixteenth of the
+periphery, the pixel's logic aside), against 16,838 um2 for the single channel's six cells. The
 pixel's logic slice, a standard-cell block beside the tile, is not hardened yet: the single
 channel's accumulator alone routed to 2,656 um2 of cells, and the slice adds its two 16-bit code
 registers and the row token, so a pixel takes the tile's 6,751 um2 and at least that much more. The

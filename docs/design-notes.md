@@ -124,7 +124,7 @@ extracted` extracts each with `signoff extract` and merges its parallel fingers 
 | cell | area | fingers from Magic | devices after the merge | wiring capacitance |
 |---|---|---|---|---|
 | subtractor | 2696 um2 (87.8 x 30.7 um) | 99 (80 diode, 8 M1, 8 dummies, 2 switches, 1 MIM) | 19 | 214 fF |
-| trim_dac | 8028 um2 (60.6 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
+| trim_dac | 8187 um2 (61.7 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1301 fF |
 | level_shifter | 230 um2 (16.8 x 13.7 um) | 12 | 12 | 10 fF |
 | ctia_bias | 2936 um2 (135.8 x 21.6 um) | 45 (35 devices, 3 capacitor fingers, 5 MOS and 2 resistor dummies) | 25 | 227 fF |
 | ctia | 1949 um2 (42.0 x 46.4 um) | 40 (9 tail, 12 pair, 2 dummies, 8 cascode, 8 mirror, switch and inverter, 1 MIM) | 14 | 103 fF |
@@ -165,6 +165,15 @@ and CI took 33.5 minutes; with eight 20 um units (19 devices) it took 42 CPU-sec
 - **Gate contacts.** Poly contacts at the edge of a DAC gate column fell outside the IREF bar,
   which must keep 0.22 um from the wide VSS rail (Cnt.h, M1.c). The contact rows are inset
   0.25 um in each column.
+- **Substrate ties too far in the DAC array.** A row's five gates span 52.5 um between the VSS
+  ring's bars, so the middle 13.6 um of 115 rows' channels lay more than 20 um from a substrate
+  tie (LU.b read for each part of the N+ diffusion; the kit's deck, which signoff runs, passes a
+  diffusion that reaches within 20 um anywhere). Each row is split after its second gate, and a
+  ptap column contacted along its whole length runs up the array between the parts (0.3 um wide,
+  0.3 um from the diffusions, for pSD.d), its Metal1 reaching VSS through both dummy rows' bars.
+  The split strip's two parts join on Metal2 over it, as do the two IREF bars, which break there.
+  The DAC grows 1.2 um wider (8,187 um2); its wiring stays at 1301 fF, and `dac_range` read
+  21.46% at ss, 85 C as before (`signoff sim signoff/trim_dac.toml dac_range --corner ss`).
 - **pSD notch.** The subtractor rows' pSD left a 0.1 um notch in the 0.9 um gaps beside the
   dummy rows (pSD.b). One pSD now covers the whole array.
 - **Packet 0.5% low on the first subtractor layout.** The D wire passed 0.2 um from the PHB
@@ -203,8 +212,8 @@ and CI took 33.5 minutes; with eight 20 um units (19 devices) it took 42 CPU-sec
 
 ### CTIA, bias and S/H drawn
 
-The six cells' outlines add up to 16,679 um2 (2,936 for the bias, 1,949 for the CTIA, 2,696 for
-the subtractor, 8,028 for the DAC, 230 for the level shifter and 840 for the S/H), and the
+The six cells' outlines add up to 16,838 um2 (2,936 for the bias, 1,949 for the CTIA, 2,696 for
+the subtractor, 8,187 for the DAC, 230 for the level shifter and 840 for the S/H), and the
 accumulator's routed standard cells to 2,656 um2 (`pfm_flow`).
 
 - **CTIA.** The left column holds, bottom to top, a VSS tap bar, the nine tail units (rows of
@@ -1020,11 +1029,11 @@ committed datasheet; `make datasheet` rewrote `docs/datasheet.md` with every fig
 
 ## Periphery and drawn column
 
-The periphery is one tile, 147.3 x 202.7 um (29,861 um2): the reference diode (60 fingers a
+The periphery is one tile, 148.4 x 202.7 um (30,104 um2): the reference diode (60 fingers a
 level) and the DAC side by side, the read sink over the DAC, the CTIA bias above them, and a
 channel of Metal5 tracks on top from which each shared line leaves at the pixel tile's x on the
 tile's metal. Cells reach their tracks on TopMetal1 risers, which no cell and no line uses. The
-column abuts sixteen tiles at the 69.6 um pitch on it: 147.3 x 1316.3 um. Runs: `signoff run
+column abuts sixteen tiles at the 69.6 um pitch on it: 148.4 x 1316.3 um. Runs: `signoff run
 signoff/periphery.toml` and `signoff run signoff/column_layout.toml`, both SIGNOFF PASS.
 
 - **Well ties too far in the reference diode.** With 120 rows of 20 um gates and a tap row at
