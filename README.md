@@ -36,8 +36,8 @@ All six analog cells are drawn (`layout/draw_core.py` and one module a cell unde
 the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold, and
 every channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
 wiring capacitance. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit 0903f9a (the CTIA with
-its balanced reset, its loop loaded as in the channel); the last column
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit 439dae6 (the CTIA with
+its balanced reset, its loop loaded as in the channel, the DAC with its substrate tie); the last column
 names the bench that `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt
 (3.3 V, 27 C), ss (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic,
 85 C, best-case passives). signoff labels every row of this configuration "on the schematic",
@@ -53,7 +53,7 @@ well-junctions` runs the S/H's rows with them, and the item is on the pending li
 | reset's release: VOUT against the ideal ramp 0.4 us after RST opens (20 nA), as charge, own row | +-0.1 fC | -0.090 fC | -0.082 fC | -0.093 fC | `release` |
 | analog power at 3.3 V | 80 uW | 48.6 uW | | | `channel` |
 | packet step after 27 C trim, -20 / 27 / 85 C | 50 mV +-3% | code 16: 49.76 / 49.73 / 49.70 mV | code 24: 50.37 / 50.34 / 50.31 mV | code 9: 49.70 / 49.70 / 49.67 mV | `step_trimmed` |
-| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.32 / 0.30 / 0.28% | | | `step` |
+| packet mismatch before trim, sigma/mean (30 samples, -20 / 27 / 85 C) | 1% (stretch 0.5%) | 0.33 / 0.31 / 0.29% | | | `step` |
 | packet change 1 to 5 MHz | 0.5% | 0.0040% | 0.0040% | 0.0025% | `rate` |
 | CTIA DC gain | 60 dB | 78.5 dB | 81.4 dB | 77.2 dB | `ctia_loop` |
 | CTIA phase margin, VOUT loaded by the S/H and its wire as in the channel (unity gain at 10.69 / 9.80 / 11.71 MHz) | 60 deg | 71.5 deg | 72.2 deg | 70.7 deg | `ctia_loop` |
@@ -255,7 +255,7 @@ tiles' extracted netlists.
 ### Column results
 
 Rows of `signoff/column.toml` (the project's own), printed by `signoff run` in `.ci/run` on a
-clean clone of commit 0903f9a. Every figure is on extracted netlists: the two drawn tiles where a
+clean clone of commit 439dae6. Every figure is on extracted netlists: the two drawn tiles where a
 bench holds whole pixels or the periphery, the drawn blocks where it holds the column of packet
 sources (the trim, spread, crosstalk, settling and noise rows); the kit's buffer that stands for
 a pixel's logic is its SPICE netlist. The trim and spread rows run on the column of packet
@@ -266,7 +266,7 @@ are not met and stand on the pending list (design notes, The column on its drawn
 |---|---|---|---|---|---|
 | packet step of every pixel after the shared 27 C trim, -20 / 27 / 85 C, lowest and highest | 50 mV +-3% | code 17: 50.09 to 50.15 mV | code 24: 50.03 to 50.13 mV | code 10: 50.09 to 50.14 mV | `column_trim` |
 | pixel-to-pixel packet sigma after each sample's own trim (3 samples of 16 pixels, 27 C) | 0.5% | 0.13 to 0.16% | | | `column_spread` |
-| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.006% | 0.010% | 0.0001% | `source_crosstalk` |
+| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.005% | 0.010% | 0.0001% | `source_crosstalk` |
 | noise common to the column against a pixel's whole noise, 100 Hz to 1 GHz | 10% | 6.4% | 6.7% | 6.0% | `column_noise` |
 | read gain through the row select against the single channel's S/H (not met, pending) | 0.3% | 0.35% | 0.35% | 0.33% | `column_read` |
 | read line's change over a 0.5 us row's last 100 ns (not met, pending) | 0.05 mV | 0.074 mV | 0.12 mV | 0.05 mV | `column_read` |
