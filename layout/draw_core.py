@@ -317,7 +317,7 @@ def trim_dac(ly):
     pitch, fp = 0.75, 10.38                        # Gat.b1 sets the row pitch, not Act.b
     # Each row is split after its second gate, where a substrate tie runs up the array: the
     # ring alone is over 20 um from the middle 14 um of each row (LU.b).
-    act_sp, tie_w = 0.30, 0.30                      # pSD.d 0.18 beside pSD.c1; Cnt.c
+    act_sp, tie_w = 0.30, 0.30                      # pSD.d 0.18 past the tap's pSD; Cnt.c
     split = 0.34 + fp + 10.0 + 0.34                 # right end of the left part's diffusion
     dx = split + act_sp + tie_w + act_sp - 2 * fp   # the right part's shift
     xt = split + act_sp + tie_w / 2                 # the tie's centre
@@ -341,14 +341,9 @@ def trim_dac(ly):
         place(top, right, 2 * fp + dx, y)
     box(top, "tgo", -0.27, ybot - 0.86, 52.47 + dx, ytop + 1.36)
 
-    # substrate tie between the parts, contacted along its length
-    box(top, "activ", xt - tie_w / 2, ybot, xt + tie_w / 2, ytop + 0.5)
-    box(top, "psd", xt - tie_w / 2 - 0.06, ybot - 0.06, xt + tie_w / 2 + 0.06, ytop + 0.56)
-    box(top, "m1", xt - 0.1, ybot, xt + 0.1, ytop + 0.5)
-    n = int((ytop + 0.5 - ybot - 0.3) / 0.375) + 1
-    for i in range(n):
-        yc = ybot + 0.15 + 0.375 * i
-        box(top, "cont", xt - 0.08, yc - 0.08, xt + 0.08, yc + 0.08)
+    # substrate tie between the parts; its Metal1 meets both dummy rows' bars
+    tie = pcell(ly, "ptap1", {"w": "%gu" % tie_w, "l": "%.3fu" % (ytop + 0.5 - ybot)})
+    place(top, tie, xt - tie_w / 2, ybot)
 
     # strip 2's parts joined on Metal2 over the tie
     def jumper(y, m1=True):
@@ -366,8 +361,8 @@ def trim_dac(ly):
         polycons(top, g + 0.25, g + 9.75, top_y + 0.37)
     # The lines break at the tie, whose Metal1 runs through, and join again on Metal2.
     for y in (-0.37, top_y + 0.37):
-        wire(top, "m1", 0.5, y, xt - 0.28, y, 0.26)
-        wire(top, "m1", xt + 0.28, y, gx[4] + 10.0, y, 0.26)
+        wire(top, "m1", 0.5, y, xt - 0.26, y, 0.26)
+        wire(top, "m1", xt + 0.26, y, gx[4] + 10.0, y, 0.26)
         jumper(y, m1=False)
         via1(top, bus_x(5, 1), y, m1=False, m2=False)
     port(top, "m1", "IREF", 0.5, -0.5, 4.0, -0.24)

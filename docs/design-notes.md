@@ -169,8 +169,8 @@ and CI took 33.5 minutes; with eight 20 um units (19 devices) it took 42 CPU-sec
   ring's bars, so the middle 13.6 um of 115 rows' channels lay more than 20 um from a substrate
   tie (LU.b read for each part of the N+ diffusion; the kit's deck, which signoff runs, passes a
   diffusion that reaches within 20 um anywhere). Each row is split after its second gate, and a
-  ptap column contacted along its whole length runs up the array between the parts (0.3 um wide,
-  0.3 um from the diffusions, for pSD.d), its Metal1 reaching VSS through both dummy rows' bars.
+  kit ptap1, 0.3 um wide and contacted along its whole length, runs up the array between the
+  parts (0.3 um from the diffusions, for pSD.d), its Metal1 reaching VSS through both dummy rows' bars.
   The split strip's two parts join on Metal2 over it, as do the two IREF bars, which break there.
   The DAC grows 1.2 um wider (8,187 um2) and its extracted wiring from 1301 to 1355 fF, the
   rows' Metal2 joins on inner nodes of the stacks; `dac_range` read 21.46% at ss, 85 C as before
