@@ -36,7 +36,7 @@ All six analog cells are drawn (`layout/draw_core.py` and one module a cell unde
 the CTIA, its bias, the subtractor, the trim DAC, the level shifter and the sample-and-hold, and
 every channel bench simulates their extracted netlists, parallel fingers merged, with Magic's
 wiring capacitance. All runs are ngspice 45 with the kit's PSP models. The figures were printed by
-`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit 439dae6 (the CTIA with
+`signoff run signoff/obels.toml` in `.ci/run` on a clean clone of commit d7ef318 (the CTIA with
 its balanced reset, its loop loaded as in the channel, the DAC with its substrate tie); the last column
 names the bench that `signoff sim signoff/obels.toml BENCH --corner C` runs alone. Corners: tt
 (3.3 V, 27 C), ss (3.0 V, 1.08 V logic, -20 C, worst-case passives) and ff (3.6 V, 1.32 V logic,
@@ -255,7 +255,7 @@ tiles' extracted netlists.
 ### Column results
 
 Rows of `signoff/column.toml` (the project's own), printed by `signoff run` in `.ci/run` on a
-clean clone of commit 439dae6. Every figure is on extracted netlists: the two drawn tiles where a
+clean clone of commit d7ef318. Every figure is on extracted netlists: the two drawn tiles where a
 bench holds whole pixels or the periphery, the drawn blocks where it holds the column of packet
 sources (the trim, spread, crosstalk, settling and noise rows); the kit's buffer that stands for
 a pixel's logic is its SPICE netlist. The trim and spread rows run on the column of packet
@@ -266,7 +266,7 @@ are not met and stand on the pending list (design notes, The column on its drawn
 |---|---|---|---|---|---|
 | packet step of every pixel after the shared 27 C trim, -20 / 27 / 85 C, lowest and highest | 50 mV +-3% | code 17: 50.09 to 50.15 mV | code 24: 50.03 to 50.13 mV | code 10: 50.09 to 50.14 mV | `column_trim` |
 | pixel-to-pixel packet sigma after each sample's own trim (3 samples of 16 pixels, 27 C) | 0.5% | 0.13 to 0.16% | | | `column_spread` |
-| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.005% | 0.010% | 0.0001% | `source_crosstalk` |
+| quiet pixel's packet with fifteen neighbours at 5 MHz, against all silent | 0.05% | 0.004% | 0.007% | 0.0001% | `source_crosstalk` |
 | noise common to the column against a pixel's whole noise, 100 Hz to 1 GHz | 10% | 6.4% | 6.7% | 6.0% | `column_noise` |
 | read gain through the row select against the single channel's S/H (not met, pending) | 0.3% | 0.35% | 0.35% | 0.33% | `column_read` |
 | read line's change over a 0.5 us row's last 100 ns (not met, pending) | 0.05 mV | 0.074 mV | 0.12 mV | 0.05 mV | `column_read` |

@@ -144,7 +144,7 @@ Min and max are taken over every corner and temperature that the row was run at,
 | CTIA bias current after supply ramps from 0 V (fast and slow), over the design current of the running state; the value farthest from 1 | 1 (tt) | 1 | 1 (tt) | ratio | at least 0.9, at most 1.1 | extracted | `signoff run signoff/obels.toml`, bench `ctia_startup` |
 | CTIA output swing over which the integrator stays linear | 1.5455 (ss) | not run at tt | 1.5455 (ss) | V | at least 1 | extracted | `signoff run signoff/obels.toml`, bench `ctia_swing` |
 | estimate from .noise, reset kT/C included | 974.34 (ss) | 1059.4 | 1157.6 (ff) | uV rms | at most 700 | extracted | `signoff run signoff/obels.toml`, bench `noise` |
-| model residue minus transistor residue on the whole-channel run, model parameters from the same corner | -0.772 (ss) | -0.5002 | 1.3206 (ff) | mV | at least -3, at most 3 | extracted | `signoff run signoff/obels.toml`, bench `model` |
+| model residue minus transistor residue on the whole-channel run, model parameters from the same corner | -0.772 (ss) | -0.4999 | 1.3206 (ff) | mV | at least -3, at most 3 | extracted | `signoff run signoff/obels.toml`, bench `model` |
 | self-checking bench and reset test in Icarus: failed checks and unknown outputs | 0 (tt) | 0 | 0 (tt) | count | at most 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_bench` |
 | worst setup slack of the routed accumulator at the slow and fast corners | 4.379 (tt) | 4.379 | 4.379 (tt) | ns | at least 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
 | worst hold slack of the routed accumulator at the slow and fast corners | 0.106 (tt) | 0.106 | 0.106 (tt) | ns | at least 0 | RTL and routed netlist | `signoff run signoff/obels.toml`, bench `pfm_flow` |
@@ -155,7 +155,7 @@ Min and max are taken over every corner and temperature that the row was run at,
 | residue read on SHOUT less the residue read on VOUT | -0.3325 (ss) | 0.3157 | 0.9225 (ff) | mV | at least -2, at most 2 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
 | the residue error of the 40 us run at 50 nA with code 32768 (5 MHz of packets, 200 packets) and TRIM held at 16 at every corner, read as the residue row reads it | -2.3467 (ff) | -1.989 | -1.989 (tt) | mV | at least -5, at most 5 | extracted channel | `signoff run signoff/obels.toml`, bench `channel_max_rate` |
 | VOUT against the ideal ramp 0.4 us after RST opens under 20 nA, as charge on Cf (0.1 fC is 0.5 mV); the bench also prints the dark opening's charge alone and the ramp's lag | -0.09336 (ff) | -0.08964 | -0.08186 (ss) | fC | at least -0.1, at most 0.1 | extracted channel | `signoff run signoff/obels.toml`, bench `release` |
-| time constant of VGS1 after an MSB change of TRIM, at most a seventh of the trim's 20 us wait (obels/packet.py) | 1.8832 (ss) | 2.0998 | 2.3855 (ff) | us | at most 2.85 | extracted | `signoff run signoff/obels.toml`, bench `vgs1_settle` |
+| time constant of VGS1 after an MSB change of TRIM, at most a seventh of the trim's 20 us wait (obels/packet.py) | 1.8833 (ss) | 2.0999 | 2.3855 (ff) | us | at most 2.85 | extracted | `signoff run signoff/obels.toml`, bench `vgs1_settle` |
 | quiet gap from the last counted pulse to the residue read | 247.33 (ss) | 247.37 | 247.39 (ff) | ns | at least 200 | extracted channel | `signoff run signoff/obels.toml`, bench `channel` |
 | packet charge change of the subtractor alone between pulse rates of 1 MHz and 5 MHz | 0.003194 (ff) | 0.0037682 | 0.014358 (ss) | % | at most 0.5 | extracted | `signoff run signoff/subtractor.toml`, bench `subtractor` |
 | the smaller of the DAC's range below IREF at code 0 and above it at code 31 | 21.46 (ss, 85 C) | 21.77 | 22.09 (ff, -20 C) | % | at least 20 | extracted | `signoff run signoff/trim_dac.toml`, bench `dac_range` |
@@ -173,7 +173,7 @@ Each drawn cell's area is reported only and has no limit. The figures come from 
 | cell | area | extracted wiring | DRC | LVS |
 |---|---|---|---|---|
 | subtractor | 2696 um2 | 214 fF | pass | pass |
-| trim_dac | 8187 um2 | 1355 fF | pass | pass |
+| trim_dac | 8187 um2 | 1354 fF | pass | pass |
 | level_shifter | 230 um2 | 10 fF | pass | pass |
 | ctia_bias | 2936 um2 | 227 fF | pass | pass |
 | ctia | 1949 um2 | 103 fF | pass | pass |
@@ -214,26 +214,26 @@ The model (`make model`) predicts a 10 ms frame with twenty signal steps riding 
 
 | step | current_na | packets | vout_read_v | vout_top_v | vout_bottom_v | recovered_steps | error_share |
 |---|---|---|---|---|---|---|---|
-| 1 | 20.04 | 244 | 0.0834925 | 0.0834925 | 7.7e-05 | 1.00006 | 5.60654e-05 |
-| 2 | 20.08 | 244 | 0.107883 | 0.107883 | 7.7e-05 | 2.00013 | 0.000131331 |
-| 3 | 20.12 | 244 | 0.132275 | 0.132275 | 7.7e-05 | 3.00023 | 0.000225796 |
-| 4 | 20.16 | 244 | 0.156667 | 0.156667 | 7.7e-05 | 4.00034 | 0.000339461 |
-| 5 | 20.2 | 244 | 0.181059 | 0.181059 | 7.7e-05 | 5.00047 | 0.000472327 |
-| 6 | 20.24 | 244 | 0.205452 | 0.205452 | 7.7e-05 | 6.00062 | 0.000624392 |
-| 7 | 20.28 | 244 | 0.229845 | 0.229845 | 7.7e-05 | 7.0008 | 0.000795657 |
-| 8 | 20.32 | 244 | 0.254239 | 0.254239 | 7.7e-05 | 8.00099 | 0.000986122 |
-| 9 | 20.36 | 244 | 0.278633 | 0.278633 | 7.7e-05 | 9.0012 | 0.00119579 |
-| 10 | 20.4 | 244 | 0.303028 | 0.303028 | 7.7e-05 | 10.0014 | 0.00142465 |
-| 11 | 20.44 | 244 | 0.327423 | 0.327423 | 7.7e-05 | 11.0017 | 0.00167272 |
-| 12 | 20.48 | 244 | 0.351819 | 0.351819 | 7.7e-05 | 12.0019 | 0.00193998 |
-| 13 | 20.52 | 244 | 0.376215 | 0.376215 | 7.7e-05 | 13.0022 | 0.00222645 |
-| 14 | 20.56 | 244 | 0.400612 | 0.400612 | 7.7e-05 | 14.0025 | 0.00253211 |
-| 15 | 20.6 | 244 | 0.425009 | 0.425009 | 7.7e-05 | 15.0029 | 0.00285698 |
-| 16 | 20.64 | 244 | 0.449406 | 0.449406 | 7.7e-05 | 16.0032 | 0.00320104 |
-| 17 | 20.68 | 244 | 0.473804 | 0.473804 | 7.7e-05 | 17.0036 | 0.00356431 |
-| 18 | 20.72 | 244 | 0.498203 | 0.498203 | 7.7e-05 | 18.0039 | 0.00394677 |
-| 19 | 20.76 | 244 | 0.522602 | 0.522602 | 7.7e-05 | 19.0043 | 0.00434844 |
-| 20 | 20.8 | 244 | 0.547001 | 0.547001 | 7.7e-05 | 20.0048 | 0.0047693 |
+| 1 | 20.04 | 244 | 0.0834935 | 0.0834935 | 7.7e-05 | 1.00006 | 5.60662e-05 |
+| 2 | 20.08 | 244 | 0.107885 | 0.107885 | 7.7e-05 | 2.00013 | 0.000131332 |
+| 3 | 20.12 | 244 | 0.132276 | 0.132276 | 7.7e-05 | 3.00023 | 0.000225798 |
+| 4 | 20.16 | 244 | 0.156668 | 0.156668 | 7.7e-05 | 4.00034 | 0.000339465 |
+| 5 | 20.2 | 244 | 0.18106 | 0.18106 | 7.7e-05 | 5.00047 | 0.000472331 |
+| 6 | 20.24 | 244 | 0.205453 | 0.205453 | 7.7e-05 | 6.00062 | 0.000624397 |
+| 7 | 20.28 | 244 | 0.229846 | 0.229846 | 7.7e-05 | 7.0008 | 0.000795663 |
+| 8 | 20.32 | 244 | 0.25424 | 0.25424 | 7.7e-05 | 8.00099 | 0.000986128 |
+| 9 | 20.36 | 244 | 0.278634 | 0.278634 | 7.7e-05 | 9.0012 | 0.00119579 |
+| 10 | 20.4 | 244 | 0.303029 | 0.303029 | 7.7e-05 | 10.0014 | 0.00142466 |
+| 11 | 20.44 | 244 | 0.327424 | 0.327424 | 7.7e-05 | 11.0017 | 0.00167273 |
+| 12 | 20.48 | 244 | 0.35182 | 0.35182 | 7.7e-05 | 12.0019 | 0.00193999 |
+| 13 | 20.52 | 244 | 0.376216 | 0.376216 | 7.7e-05 | 13.0022 | 0.00222646 |
+| 14 | 20.56 | 244 | 0.400613 | 0.400613 | 7.7e-05 | 14.0025 | 0.00253212 |
+| 15 | 20.6 | 244 | 0.42501 | 0.42501 | 7.7e-05 | 15.0029 | 0.00285699 |
+| 16 | 20.64 | 244 | 0.449407 | 0.449407 | 7.7e-05 | 16.0032 | 0.00320105 |
+| 17 | 20.68 | 244 | 0.473805 | 0.473805 | 7.7e-05 | 17.0036 | 0.00356432 |
+| 18 | 20.72 | 244 | 0.498204 | 0.498204 | 7.7e-05 | 18.0039 | 0.00394679 |
+| 19 | 20.76 | 244 | 0.522603 | 0.522603 | 7.7e-05 | 19.0043 | 0.00434845 |
+| 20 | 20.8 | 244 | 0.547002 | 0.547002 | 7.7e-05 | 20.0048 | 0.00476932 |
 
 ![the model's 10 ms frame](model_frame.png)
 

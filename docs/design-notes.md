@@ -124,7 +124,7 @@ extracted` extracts each with `signoff extract` and merges its parallel fingers 
 | cell | area | fingers from Magic | devices after the merge | wiring capacitance |
 |---|---|---|---|---|
 | subtractor | 2696 um2 (87.8 x 30.7 um) | 99 (80 diode, 8 M1, 8 dummies, 2 switches, 1 MIM) | 19 | 214 fF |
-| trim_dac | 8187 um2 (61.7 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1355 fF |
+| trim_dac | 8187 um2 (61.7 x 132.6 um) | 790 (775 mirror, 10 dummies, 5 switches) | 40 | 1354 fF |
 | level_shifter | 230 um2 (16.8 x 13.7 um) | 12 | 12 | 10 fF |
 | ctia_bias | 2936 um2 (135.8 x 21.6 um) | 45 (35 devices, 3 capacitor fingers, 5 MOS and 2 resistor dummies) | 25 | 227 fF |
 | ctia | 1949 um2 (42.0 x 46.4 um) | 40 (9 tail, 12 pair, 2 dummies, 8 cascode, 8 mirror, switch and inverter, 1 MIM) | 14 | 103 fF |
@@ -172,7 +172,7 @@ and CI took 33.5 minutes; with eight 20 um units (19 devices) it took 42 CPU-sec
   kit ptap1, 0.3 um wide and contacted along its whole length, runs up the array between the
   parts (0.3 um from the diffusions, for pSD.d), its Metal1 reaching VSS through both dummy rows' bars.
   The split strip's two parts join on Metal2 over it, as do the two IREF bars, which break there.
-  The DAC grows 1.2 um wider (8,187 um2) and its extracted wiring from 1301 to 1355 fF, the
+  The DAC grows 1.2 um wider (8,187 um2) and its extracted wiring from 1301 to 1354 fF, the
   rows' Metal2 joins on inner nodes of the stacks; `dac_range` read 21.46% at ss, 85 C as before
   (`signoff sim signoff/trim_dac.toml dac_range --corner ss`).
 - **pSD notch.** The subtractor rows' pSD left a 0.1 um notch in the 0.9 um gaps beside the
@@ -963,17 +963,20 @@ CPU-seconds at its three corners (`/usr/bin/time signoff sim signoff/obels.toml 
 change; where they went was not traced. By its CPU-seconds the run would take about 132 minutes
 on two cores, past CI's 120-minute limit.
 
-With the DAC's substrate tie, `.ci/run` on a clean clone of commit 439dae6 (empty HOME, the
-shared folder beside it, nothing else running) passed in 42.3 minutes of wall time and 17,117
+With the DAC's substrate tie, `.ci/run` on a clean clone of commit d7ef318 (empty HOME, the
+shared folder beside it, nothing else running) passed in 48.5 minutes of wall time and 19,642
 CPU-seconds on 8 cores (`/usr/bin/time -v`), with the same verdicts. Its figures match 0903f9a's
-to the README's digits but for the DAC's area and wiring (8,187 um2, 1355 fF), the periphery's and
+to the README's digits but for the DAC's area and wiring (8,187 um2, 1354 fF), the periphery's and
 column's areas, the packet mismatch before trim (0.33 / 0.31 / 0.29% at -20 / 27 / 85 C, from
-0.32 / 0.30 / 0.28%) and the quiet pixel's crosstalk at tt (0.0048%, from 0.006%). The merged DAC
+0.32 / 0.30 / 0.28%) and the quiet pixel's crosstalk (0.0042% at tt and 0.0066% at ss, from 0.006%
+and 0.010%). The same run of 439dae6, whose tie was the same diffusion drawn by hand, took 42.3
+minutes and 17,117 CPU-seconds with the same figures to those digits but 1355 fF and the crosstalk's 0.0048% and
+0.0095%: the CPU-seconds of near-equal trees differ by 15% from run to run. The merged DAC
 netlist holds the same 40 devices with the same sizes, in another order and under other names,
 and 14 of them with other diffusion areas (compared device by device against 0903f9a's build);
 the 30 fixed-seed samples' draws follow the netlist, which is the likely cause of the mismatch's
-shift, not traced further. By its CPU-seconds the run would take about 143 minutes on two cores,
-past CI's 120-minute limit. `make power-up` on this build printed the same waits as on 0903f9a
+shift, not traced further. By its CPU-seconds the run would take about 140 to 165 minutes on two
+cores, past CI's 120-minute limit. `make power-up` on 439dae6's build printed the same waits as on 0903f9a
 (27.7 / 25.7 / 29.7 us for the channel, 19.9 / 19.9 / 21.9 us for the lone pixel).
 
 ## Accumulator
